@@ -1,0 +1,120 @@
+hohold stability bench
+
+* the loop is broken between the core's blocks, so they are included one by one
+.include spice/ota.spice
+.include spice/cmfb.spice
+.include spice/flip.spice
+
+* supply, reference current and levels from the bias block
+vsupply vdd 0 {vdd}
+iref 0 iref 10u
+rref iref 0 10meg
+vpd pd 0 0
+xbias vdd 0 iref pd vbn vbp vocm vcmi vocml bias
+
+* switch phases, hold state to start with
+vp1n p1n 0 0
+vp1nb p1nb 0 {vdd}
+vp1t p1t 0 0
+vp1tb p1tb 0 {vdd}
+vp1 p1 0 0
+vp1b p1b 0 {vdd}
+vp1e p1e 0 0
+vp1eb p1eb 0 {vdd}
+vp2 p2 0 {vdd}
+vp2b p2b 0 0
+
+* inputs through the source resistance, stimulus off
+vinp inp_in 0 0.9
+vinn inn_in 0 0.9
+rinp inp_in inp 200
+rinn inn_in inn 200
+vtcm vtcm 0 0
+
+* core split at the OTA outputs; xp is the top plate of the INP capacitor
+xota vdd 0 xn xp oa_p oa_n cmc vbn vbp ota
+xcmfb vdd 0 outp outn vocml cmc vbn vbp pd cmfb
+xflip vdd 0 inp inn vtcm vcmi xp xn outp outn p1n p1nb p1t p1tb p1 p1b p1e p1eb p2 p2b flip
+cw_outp outp 0 40f
+cw_outn outn 0 40f
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+
+* loop probes (Tian), driven side first
+vprobep oa_p outp dc 0 ac 0
+iprobep 0 oa_p dc 0 ac 0
+vproben oa_n outn dc 0 ac 0
+iproben 0 oa_n dc 0 ac 0
+
+.control
+set num_threads=1
+
+* differential loop in hold
+alter vprobep acmag = 1
+alter vproben acmag = -1
+ac dec 20 1k 2g
+alter vprobep acmag = 0
+alter vproben acmag = 0
+alter iprobep acmag = 1
+alter iproben acmag = -1
+ac dec 20 1k 2g
+
+* common-mode loop in hold
+alter iprobep acmag = 0
+alter iproben acmag = 0
+alter vprobep acmag = 1
+alter vproben acmag = 1
+ac dec 20 1k 2g
+alter vprobep acmag = 0
+alter vproben acmag = 0
+alter iprobep acmag = 1
+alter iproben acmag = 1
+ac dec 20 1k 2g
+
+* common-mode loop in sample
+alter vp2 dc = 0
+alter vp2b dc = {vdd}
+alter vp1 dc = {vdd}
+alter vp1b dc = 0
+alter vp1n dc = {vdd}
+alter vp1nb dc = 0
+alter vp1e dc = {vdd}
+alter vp1eb dc = 0
+alter iprobep acmag = 0
+alter iproben acmag = 0
+alter vprobep acmag = 1
+alter vproben acmag = 1
+ac dec 20 1k 2g
+alter vprobep acmag = 0
+alter vproben acmag = 0
+alter iprobep acmag = 1
+alter iproben acmag = 1
+ac dec 20 1k 2g
+
+* return ratios from the half-circuit quantities
+let dmv_x = (ac1.v(oa_p) - ac1.v(oa_n)) / 2
+let dmv_i = (ac1.i(vprobep) - ac1.i(vproben)) / 2
+let dmi_x = (ac2.v(oa_p) - ac2.v(oa_n)) / 2
+let dmi_i = (ac2.i(vprobep) - ac2.i(vproben)) / 2
+let dm = -1 / (1 - 1 / (2 * (dmv_i * dmi_x - dmv_x * dmi_i) + dmv_x + dmi_i))
+let chv_x = (ac3.v(oa_p) + ac3.v(oa_n)) / 2
+let chv_i = (ac3.i(vprobep) + ac3.i(vproben)) / 2
+let chi_x = (ac4.v(oa_p) + ac4.v(oa_n)) / 2
+let chi_i = (ac4.i(vprobep) + ac4.i(vproben)) / 2
+let cmh = -1 / (1 - 1 / (2 * (chv_i * chi_x - chv_x * chi_i) + chv_x + chi_i))
+let csv_x = (ac5.v(oa_p) + ac5.v(oa_n)) / 2
+let csv_i = (ac5.i(vprobep) + ac5.i(vproben)) / 2
+let csi_x = (v(oa_p) + v(oa_n)) / 2
+let csi_i = (i(vprobep) + i(vproben)) / 2
+let cms = -1 / (1 - 1 / (2 * (csv_i * csi_x - csv_x * csi_i) + csv_x + csi_i))
+let dm_re = real(dm)
+let dm_im = imag(dm)
+let cmh_re = real(cmh)
+let cmh_im = imag(cmh)
+let cms_re = real(cms)
+let cms_im = imag(cms)
+set wr_singlescale
+set wr_vecnames
+wrdata stability.txt dm_re dm_im cmh_re cmh_im cms_re cms_im
+.endc
+.end

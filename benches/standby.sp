@@ -1,0 +1,25 @@
+hohold standby bench
+.include benches/harness.spice
+.include spice/hohold.spice
+
+* powered down, clock still running at the pin
+vsupply vdd_in 0 {vdd}
+vinp inp_in 0 sin(0.9 0.35 507.8125k)
+vinn inn_in 0 sin(0.9 -0.35 507.8125k)
+vclk clk_in 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n)
+vpd pd_in 0 {vdd}
+vtm tm_in 0 0
+vtmc tmc_in 0 {vdd}
+vclr clr_in 0 {vdd}
+xbench vdd_in inp_in inn_in clk_in pd_in tm_in tmc_in clr_in vdd outp outn fail harness
+
+.control
+set num_threads=1
+save i(vsupply)
+tran 0.1n 1.05u 0 0.5n
+let isupply = -i(vsupply)
+set wr_singlescale
+set wr_vecnames
+wrdata standby.txt isupply
+.endc
+.end

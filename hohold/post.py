@@ -1,0 +1,190 @@
+"""Figures of the hohold benches, printed as `name = value` lines for signoff.
+
+Each bench deck writes its waveforms with wrdata into its run folder; this
+reads them, reads every held value 90 ns after a CLK falling edge, and prints
+the bench's figures. A missing, short or garbled file ends with exit code 1.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hohold import measure
+
+READ_DELAY = 90e-9
+THD_CYCLES = 13
+THD_SAMPLES = 128
+PSRR_BIN = 5
+PSRR_SAMPLES = 25
+PERIOD = 200e-9
+BIST_CYCLES = 32
+
+
+def function(table):
+    edges, held = measure.held_values(table["time"], table["clk"], table["out"], READ_DELAY, 4, 16)
+    strobe = table["p1e"]
+    falls = measure.crossings(table["time"], strobe, 0.5 * (strobe.max() + strobe.min()), "fall")
+    instants = []
+    for edge in edges:
+        near = falls[np.abs(falls - edge) < 20e-9]
+        if len(near) != 1:
+            raise measure.MeasurementError(f"no single sampling edge near the CLK edge at {edge:.4g} s")
+        instants.append(near[0])
+    sampled = measure.sample(table["time"], table["in"], instants)
+    return {"error_mv": 1e3 * measure.worst_error(held, sampled),
+            "swing_mv": 1e3 * float(np.max(np.abs(sampled)))}
+
+
+def settle(table):
+    time, clock = table["time"], table["clk"]
+    level = 0.5 * (clock.max() + clock.min())
+    last = measure.crossings(time, clock, level, "fall")[-1]
+    early, final = measure.sample(time, table["out"], [last + READ_DELAY, last + 990e-9])
+    return {"error_mv": 1e3 * abs(early - final), "final_mv": 1e3 * final}
+
+
+def thd(table):
+    _, held = measure.held_values(table["time"], table["clk"], table["out"], READ_DELAY, 4, THD_SAMPLES)
+    return {"thd_dbc": measure.thd_dbc(held, THD_CYCLES)}
+
+
+def psrr(table):
+    edges, held = measure.held_values(table["time"], table["clk"], table["out"], READ_DELAY, 5, PSRR_SAMPLES)
+    supply = measure.sample(table["time"], table["vdd"], edges + READ_DELAY)
+    return {"rejection_db": measure.rejection_db(supply, held, PSRR_BIN),
+            "ripple_out_uv": 1e6 * measure.tone_amplitude(held, PSRR_BIN)}
+
+
+def offset(table):
+    _, held = measure.held_values(table["time"], table["clk"], table["out"], READ_DELAY, 4, 8)
+    return {"offset_mv": 1e3 * abs(float(np.mean(held))), "spread_mv": 1e3 * float(np.ptp(held))}
+
+
+def wake(table):
+    time, down = table["time"], table["pd"]
+    release = measure.crossings(time, down, 0.5 * (down.max() + down.min()), "fall")
+    if len(release) != 1:
+        raise measure.MeasurementError(f"expected one power-down release, found {len(release)}")
+    clock = table["clk"]
+    edges = measure.crossings(time, clock, 0.5 * (clock.max() + clock.min()), "fall")
+    first = edges[edges >= release[0] + 3e-6 - 1e-9]
+    settled = edges[edges >= release[0] + 8e-6 - 1e-9]
+    if len(first) == 0 or len(settled) == 0:
+        raise measure.MeasurementError("the record does not reach 8 us after the power-down release")
+    early, final = measure.sample(time, table["out"], [first[0] + READ_DELAY, settled[0] + READ_DELAY])
+    return {"error_mv": 1e3 * abs(early - final), "settled_mv": 1e3 * final}
+
+
+def power(table):
+    time = table["time"]
+    return {"iactive_ma": 1e3 * measure.mean_over(time, table["isupply"], 1e-6, 3e-6)}
+
+
+def standby(table):
+    time = table["time"]
+    return {"istandby_ua": 1e6 * measure.mean_over(time, table["isupply"], 0.5e-6, 1e-6)}
+
+
+def stability(table):
+    frequency = table["frequency"]
+    figures = {}
+    margins = {}
+    for name in ("dm", "cmh", "cms"):
+        loop = table[f"{name}_re"] + 1j * table[f"{name}_im"]
+        margins[name], crossover = measure.phase_margin(frequency, loop)
+        figures[f"{name}_gain_db"] = 20.0 * np.log10(abs(loop[0]))
+        figures[f"{name}_crossover_mhz"] = crossover / 1e6
+    figures["dm_pm_deg"] = margins["dm"]
+    figures["cm_pm_deg"] = min(margins["cmh"], margins["cms"])
+    figures["cm_hold_pm_deg"] = margins["cmh"]
+    figures["cm_sample_pm_deg"] = margins["cms"]
+    return figures
+
+
+def bist(table):
+    time, clock = table["time"], table["clk"]
+    vdd = float(np.median(table["vdd"]))
+    level = 0.5 * vdd
+    start = measure.crossings(time, table["start"], level, "rise")
+    if len(start) != 1:
+        raise measure.MeasurementError(f"expected one start request, found {len(start)}")
+    deadline = start[0] + BIST_CYCLES * PERIOD
+    if deadline > time[-1]:
+        raise measure.MeasurementError("the record ends before the self-test deadline")
+    done = measure.crossings(time, table["done"], level, "rise")
+    done = done[done > start[0]]
+    finished = len(done) > 0 and done[0] <= deadline
+    passed = finished and measure.sample(time, table["pass"], [deadline])[0] > level
+    figures = {"pass": 1.0 if passed else 0.0}
+    if finished:
+        figures["cycles"] = (done[0] - start[0]) / PERIOD
+
+    # stimulus levels, read at the end of each sample phase in test mode
+    falls = measure.crossings(time, clock, 0.5 * (clock.max() + clock.min()), "fall")
+    instants = falls[(falls > start[0]) & (falls < deadline)] - 2e-9
+    test = measure.sample(time, table["tm"], instants) > level
+    select = measure.sample(time, table["tmc"], instants) > level
+    stimulus = measure.sample(time, table["vtcm"], instants) / measure.sample(time, table["vdd"], instants)
+    low, high = stimulus[test & select], stimulus[test & ~select]
+    if len(low) == 0 or len(high) == 0:
+        raise measure.MeasurementError("the self-test never applied both stimulus levels")
+    figures["vtcm_low_ratio"] = float(np.mean(low))
+    figures["vtcm_high_ratio"] = float(np.mean(high))
+
+    # excursions watched by the analyzer, after the clear is released
+    watched = (table["tm"] > level) & (table["clr"] < level) & (time < deadline)
+    if not np.any(watched):
+        raise measure.MeasurementError("the analyzer never watched the outputs")
+    difference = table["outp"][watched] - table["outn"][watched]
+    common = 0.5 * (table["outp"][watched] + table["outn"][watched]) - 4.0 / 9.0 * table["vdd"][watched]
+    figures["difference_peak_mv"] = 1e3 * float(np.max(np.abs(difference)))
+    figures["common_peak_mv"] = 1e3 * float(np.max(np.abs(common)))
+    return figures
+
+
+BENCHES = {
+    "function": (function, ["time", "clk", "out", "in", "p1e"]),
+    "settle": (settle, ["time", "clk", "out"]),
+    "thd": (thd, ["time", "clk", "out"]),
+    "psrr": (psrr, ["time", "clk", "out", "vdd"]),
+    "offset": (offset, ["time", "clk", "out"]),
+    "wake": (wake, ["time", "clk", "out", "pd"]),
+    "power": (power, ["time", "isupply"]),
+    "standby": (standby, ["time", "isupply"]),
+    "bist": (bist, ["time", "clk", "outp", "outn", "done", "pass", "fail", "tm", "tmc", "clr", "vtcm", "vdd", "start"]),
+    "stability": (stability, ["frequency", "dm_re", "dm_im", "cmh_re", "cmh_im", "cms_re", "cms_im"]),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="print the figures of one hohold bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--file", help="wrdata file (default: BENCH.txt in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    path = args.file
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("error: neither --file nor SIGNOFF_DIR is given", file=sys.stderr)
+            return 1
+        path = Path(folder) / f"{args.bench}.txt"
+    compute, columns = BENCHES[args.bench]
+    try:
+        figures = compute(measure.read_table(path, columns))
+    except measure.MeasurementError as error:
+        print(f"error: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"error: {args.bench}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

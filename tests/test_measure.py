@@ -1,0 +1,188 @@
+import numpy as np
+import pytest
+
+from hohold import measure, post
+
+PERIOD = 200e-9
+STEP = 0.5e-9
+
+
+def clock_record(periods, vdd=1.8):
+    """CLK high for the first half of each period, with 200 ps edges."""
+    time = np.arange(0.0, periods * PERIOD + STEP / 2, STEP)
+    phase = np.mod(time, PERIOD)
+    clock = np.where(phase < 100e-9, vdd, 0.0)
+    return time, clock
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, data, header=" ".join(names), comments="")
+    return path
+
+
+def test_thd_known_harmonics():
+    n, cycles = 128, 13
+    k = np.arange(n)
+    phase = 2 * np.pi * cycles * k / n
+    samples = 0.7 * np.sin(phase) + 0.7e-3 * np.sin(2 * phase + 0.3) + 0.7 * 10 ** (-70 / 20) * np.sin(3 * phase)
+    expected = 10 * np.log10(1e-6 + 1e-7)
+    assert measure.thd_dbc(samples, cycles) == pytest.approx(expected, abs=0.01)
+
+
+def test_thd_counts_aliased_harmonic():
+    # the 5th harmonic of bin 13 lands at 65, which folds to bin 63
+    n, cycles = 128, 13
+    phase = 2 * np.pi * cycles * np.arange(n) / n
+    samples = np.sin(phase) + 1e-3 * np.sin(5 * phase)
+    assert measure.folded_bin(5, cycles, n) == 63
+    assert measure.thd_dbc(samples, cycles) == pytest.approx(-60.0, abs=0.01)
+
+
+def test_thd_refuses_bin_beyond_nyquist():
+    phase = 2 * np.pi * 13 * np.arange(128) / 128
+    with pytest.raises(measure.MeasurementError):
+        measure.thd_dbc(np.sin(phase), 70)
+
+
+def test_held_values_use_falling_edge_and_delay():
+    time, clock = clock_record(6)
+    ramp = time * 1e6
+    edges, held = measure.held_values(time, clock, ramp, 90e-9, 1, 3)
+    assert edges == pytest.approx([300e-9, 500e-9, 700e-9], abs=1e-9)
+    assert held == pytest.approx([0.39, 0.59, 0.79], abs=1e-3)
+
+
+def test_held_values_refuse_too_few_edges():
+    time, clock = clock_record(3)
+    with pytest.raises(measure.MeasurementError):
+        measure.held_values(time, clock, time, 90e-9, 0, 5)
+
+
+def test_rejection_sign_and_scale():
+    n = 25
+    phase = 2 * np.pi * 5 * np.arange(n) / n
+    supply = 1.8 + 10e-3 * np.sin(phase)
+    output = 2e-3 + 10e-6 * np.sin(phase + 1.0)
+    assert measure.rejection_db(supply, output, 5) == pytest.approx(60.0, abs=0.01)
+    assert measure.tone_amplitude(output, 5) == pytest.approx(10e-6, rel=1e-6)
+
+
+def test_worst_error_in_both_orders():
+    assert measure.worst_error([1.0, -3.0], [0.0, 0.0]) == 3.0
+    assert measure.worst_error([-3.0, 1.0], [0.0, 0.0]) == 3.0
+    assert measure.worst_error([0.2, 0.5], [0.1, 0.1]) == pytest.approx(0.4)
+    assert measure.worst_error([0.5, 0.2], [0.1, 0.1]) == pytest.approx(0.4)
+
+
+def test_mean_over_known_current():
+    time = np.linspace(0, 4e-6, 401)
+    current = 1e-3 + 0.5e-3 * np.sin(2 * np.pi * 1e6 * time)
+    assert measure.mean_over(time, current, 1e-6, 3e-6) == pytest.approx(1e-3, rel=1e-3)
+    assert measure.mean_over(time, time, 1e-6, 3e-6) == pytest.approx(2e-6, rel=1e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.mean_over(time, current, 3e-6, 5e-6)
+
+
+def test_read_table_refuses_missing_and_garbled(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(tmp_path / "absent.txt", ["time"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time clk out\n0 0 0\n1e-9 1.8 nan-ish\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(garbled, ["time", "clk", "out"])
+    short = tmp_path / "short.txt"
+    short.write_text("time clk out\n0 0 0\n1e-9 1.8\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(short, ["time", "clk", "out"])
+    other = write_table(tmp_path / "other.txt", {"time": np.arange(3.0), "clk": np.zeros(3)})
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(other, ["time", "out"])
+
+
+def test_settle_reads_the_stretched_hold(tmp_path):
+    time = np.arange(0, 2e-6, STEP)
+    clock = np.where(time < 900e-9, np.where(np.mod(time, PERIOD) < 100e-9, 1.8, 0.0), 0.0)
+    clock[time < 800e-9] = np.where(np.mod(time[time < 800e-9], PERIOD) < 100e-9, 1.8, 0.0)
+    edge = 900e-9
+    output = np.where(time > edge, 0.7 - 0.7 * np.exp(-(time - edge) / 10e-9), 0.0)
+    path = write_table(tmp_path / "settle.txt", {"time": time, "clk": clock, "out": output})
+    figures = post.settle(measure.read_table(path, ["time", "clk", "out"]))
+    expected = 0.7 * np.exp(-9.0) * 1e3
+    assert figures["error_mv"] == pytest.approx(expected, rel=0.05)
+
+
+def test_function_error_against_sampled_input(tmp_path):
+    time, clock = clock_record(22)
+    strobe = np.roll(clock, 2)
+    signal = 0.7 * np.sin(2 * np.pi * 507.8125e3 * time)
+    # the held output repeats the input at the strobe edge, 3 mV high
+    falls = measure.crossings(time, strobe, 0.9, "fall")
+    held = np.full_like(time, np.nan)
+    for k, fall in enumerate(falls):
+        until = falls[k + 1] if k + 1 < len(falls) else time[-1] + 1
+        held[(time >= fall) & (time < until)] = np.interp(fall, time, signal) + 3e-3
+    held = np.nan_to_num(held)
+    path = write_table(tmp_path / "function.txt",
+                       {"time": time, "clk": clock, "out": held, "in": signal, "p1e": strobe})
+    figures = post.function(measure.read_table(path, ["time", "clk", "out", "in", "p1e"]))
+    assert figures["error_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_cli_fails_on_garbled_input(tmp_path, capsys):
+    garbled = tmp_path / "thd.txt"
+    garbled.write_text("time clk out\nfoo bar baz\nqux quux corge\n")
+    assert post.main(["thd", "--file", str(garbled)]) == 1
+    assert "error" in capsys.readouterr().err
+    assert post.main(["thd", "--file", str(tmp_path / "absent.txt")]) == 1
+
+
+def test_cli_prints_offset(tmp_path, capsys):
+    time, clock = clock_record(14)
+    output = np.full_like(time, -2.5e-3)
+    path = write_table(tmp_path / "offset.txt", {"time": time, "clk": clock, "out": output})
+    assert post.main(["offset", "--file", str(path)]) == 0
+    assert "offset_mv = 2.5" in capsys.readouterr().out
+
+
+def two_pole_loop(frequency, gain, first, second):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_two_pole_loop():
+    frequency = np.logspace(3, 10, 2000)
+    # gain 1000, poles at 10 kHz and at the crossover near 10 MHz: margin near 52 degrees
+    loop = two_pole_loop(frequency, 1000.0, 1e4, 10e6)
+    margin, crossover = measure.phase_margin(frequency, loop)
+    expected_crossover = 7.86e6
+    assert crossover == pytest.approx(expected_crossover, rel=0.01)
+    expected = 180 - np.degrees(np.arctan(expected_crossover / 1e4) + np.arctan(expected_crossover / 10e6))
+    assert margin == pytest.approx(expected, abs=0.2)
+
+
+def test_phase_margin_refuses_positive_feedback_and_no_crossover():
+    frequency = np.logspace(3, 10, 500)
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_margin(frequency, -two_pole_loop(frequency, 1000.0, 1e4, 10e6))
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_margin(frequency, two_pole_loop(frequency, 0.5, 1e4, 10e6))
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_margin(frequency[:50], two_pole_loop(frequency[:50], 1000.0, 1e4, 10e6))
+
+
+def test_stability_takes_the_worse_common_mode_margin(tmp_path):
+    frequency = np.logspace(3, 10, 2000)
+    weak = two_pole_loop(frequency, 1000.0, 1e4, 3e6)
+    strong = two_pole_loop(frequency, 1000.0, 1e4, 30e6)
+    for hold, sample in ((weak, strong), (strong, weak)):
+        columns = {"frequency": frequency}
+        for name, loop in (("dm", strong), ("cmh", hold), ("cms", sample)):
+            columns[f"{name}_re"] = loop.real
+            columns[f"{name}_im"] = loop.imag
+        path = write_table(tmp_path / "stability.txt", columns)
+        figures = post.stability(measure.read_table(path, list(columns)))
+        weak_margin, _ = measure.phase_margin(frequency, weak)
+        assert figures["cm_pm_deg"] == pytest.approx(weak_margin)
+        assert figures["dm_pm_deg"] > figures["cm_pm_deg"]
