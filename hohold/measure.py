@@ -179,3 +179,31 @@ def phase_margin(frequency, loop):
     crossover = np.exp(np.log(frequency[k - 1]) + weight * (np.log(frequency[k]) - np.log(frequency[k - 1])))
     crossing_phase = phase[k - 1] + weight * (phase[k] - phase[k - 1])
     return 180.0 + crossing_phase, crossover
+
+
+def aperture_fit(time, signal, strobes, held, window, iterations=3):
+    """Aperture delay and worst error of held values against signal.
+
+    The sampling switch opens a fixed time after its strobe edge crosses
+    mid-supply, which depends on the switch's threshold and the edge rate. The
+    delay is the quadrature part of the held values against the signal's slope,
+    found by least squares with the gain as a second unknown, so that a gain
+    error is not mistaken for a delay. The worst error at that delay, with no
+    gain correction, is returned with it.
+    """
+    held = np.asarray(held, dtype=float)
+    strobes = np.asarray(strobes, dtype=float)
+    delay = 0.0
+    step = 1e-11
+    for _ in range(iterations):
+        value = sample(time, signal, strobes + delay)
+        slope = (sample(time, signal, strobes + delay + step) - sample(time, signal, strobes + delay - step)) / (2 * step)
+        basis = np.column_stack([value, slope, np.ones_like(value)])
+        (gain, quadrature, _), *_ = np.linalg.lstsq(basis, held, rcond=None)
+        if gain <= 0:
+            raise MeasurementError("the held values do not follow the signal, so the sampling edge or sign is wrong")
+        delay += quadrature / gain
+        if abs(delay) > window:
+            raise MeasurementError("the aperture delay lies outside its window, so the sampling edge is wrong")
+    error = held - sample(time, signal, strobes + delay)
+    return float(delay), float(np.max(np.abs(error)))

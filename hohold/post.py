@@ -20,6 +20,7 @@ THD_SAMPLES = 128
 PSRR_BIN = 5
 PSRR_SAMPLES = 25
 PERIOD = 200e-9
+APERTURE_RANGE = 5e-9
 BIST_CYCLES = 32
 
 
@@ -33,8 +34,9 @@ def function(table):
         if len(near) != 1:
             raise measure.MeasurementError(f"no single sampling edge near the CLK edge at {edge:.4g} s")
         instants.append(near[0])
-    sampled = measure.sample(table["time"], table["in"], instants)
-    return {"error_mv": 1e3 * measure.worst_error(held, sampled),
+    aperture, error = measure.aperture_fit(table["time"], table["in"], np.array(instants), held, APERTURE_RANGE)
+    sampled = measure.sample(table["time"], table["in"], np.array(instants) + aperture)
+    return {"error_mv": 1e3 * error, "aperture_ns": 1e9 * aperture,
             "swing_mv": 1e3 * float(np.max(np.abs(sampled)))}
 
 

@@ -5,96 +5,117 @@ xtmb VDD VSS TM TMB analyzer_inverter
 xtmi VDD VSS TMB TMI analyzer_inverter
 xclrb VDD VSS CLR CLRB analyzer_inverter
 
-* bias gating
-xmng VBN TMI NG VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* gated VBN
+xmngn VBN TMI NG VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmngp VBN TMB NG VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmngoff NG TMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_ng NG VSS 10f
 
-* local tail bias, 10 uA into four unit widths
+* local tail line from one VBP unit
+* The VBP mirror is gated at its source. A pfet_01v8_lvt gate switch on VBP leaks
+* about 270 nA from VDD into the bias line at ff and 105 C while TM is low.
 xmbiason PS TMB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbias NB VBP PS VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ VBP unit
-xmbiasd NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ W=4 copies carry 2.5 uA
+xmbias NB VBP PS VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbiasd NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 19, W=4 copies carry 2.5 uA
 xmnboff NB TMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_ps PS VSS 5f
 cw_nb NB VSS 15f
 
 * STMO switches
-xmstp OUTP TMI AP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmstpn OUTP TMI AP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmstpp OUTP TMB AP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmstn OUTN TMI AN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmstnn OUTN TMI AN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmstnp OUTN TMB AN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cw_ap AP VSS 10f
 cw_an AN VSS 10f
 
 * input lift halfway to VDD
+* The MIM capacitors across the lower resistors match the gate load on LP and LN,
+* so the divider is flat in frequency and a 30 ns excursion reaches the pairs whole.
 xmlift LT TMB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrlp1 AP LP VSS sky130_fd_pr__res_high_po w=0.69 l=253.6689
-xrlp2 LP LT VSS sky130_fd_pr__res_high_po w=0.69 l=253.6689
-xrln1 AN LN VSS sky130_fd_pr__res_high_po w=0.69 l=253.6689
-xrln2 LN LT VSS sky130_fd_pr__res_high_po w=0.69 l=253.6689
-xcfp AP LP sky130_fd_pr__cap_mim_m3_1 w=10.9545 l=10.9545
-xcfn AN LN sky130_fd_pr__cap_mim_m3_1 w=10.9545 l=10.9545
+xrlp1 AP LP VSS sky130_fd_pr__res_high_po w=1.41 l=519.85
+xrlp2 LP LT VSS sky130_fd_pr__res_high_po w=1.41 l=519.85
+xrln1 AN LN VSS sky130_fd_pr__res_high_po w=1.41 l=519.85
+xrln2 LN LT VSS sky130_fd_pr__res_high_po w=1.41 l=519.85
+xcfp AP LP sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+xcfn AN LN sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
 cw_lp LP VSS 10f
 cw_ln LN VSS 10f
 cw_lt LT VSS 10f
 
-* threshold ladder, taps in 216ths of VDD
+* threshold ladder
+* Taps are VCH 165/216, RH 156/216 + 1/126, RM 156/216 and VCL 147/216 of VDD.
+* The top switch is sized to drop 0.69 times the lift switch drop, which keeps the
+* taps aligned with the lifted outputs.
 xmladder LDT TMB VDD VDD sky130_fd_pr__pfet_01v8 w=7.3 l=0.35 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xrl1 LDT VCH VSS sky130_fd_pr__res_high_po w=0.69 l=432.0205  $ 0.23611
-xrl2 VCH RH VSS sky130_fd_pr__res_high_po w=0.69 l=60.0301  $ 0.03333
-xrl3 RH RM VSS sky130_fd_pr__res_high_po w=0.69 l=14.1683  $ 0.00833
-xrl4 RM VCL VSS sky130_fd_pr__res_high_po w=0.69 l=75.3174  $ 0.04167
-xrl5 VCL VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1247.3417  $ 0.68056
+xrl1 LDT VCH VSS sky130_fd_pr__res_high_po w=0.69 l=432.02
+xrl2 VCH RH VSS sky130_fd_pr__res_high_po w=0.69 l=60.76
+xrl3 RH RM VSS sky130_fd_pr__res_high_po w=0.69 l=13.44
+xrl4 RM VCL VSS sky130_fd_pr__res_high_po w=0.69 l=75.32
+xrl5 VCL VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1247.34
+cw_ldt LDT VSS 5f
 cw_vch VCH VSS 10f
 cw_rh RH VSS 10f
 cw_rm RM VSS 10f
 cw_vcl VCL VSS 10f
 
-* difference amplifier and its replica on the taps, drains split over two load pairs
-xma1h XH LP SA VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ gm/ID 20, halves of 32 um2 for offset
+* difference amplifier with its replica on RH and RM
+* Each device is split in two drains, one into each load pair, so that the
+* difference of the two tail currents moves both loads of a pair alike and
+* leaves the window untouched. The replica is twice the area for offset and its
+* gm is 9% higher, which the RH step allows for.
+xma1h XH LP SA VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ gm/ID 20, 32 um2 a side for offset
 xma1l YL LP SA VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xma2h YH LN SA VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xma2l XL LN SA VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmat SA NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ VBN unit
-xmb1h YH RH SB VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ replica of the input pair
-xmb1l YL RH SB VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmb2h XH RM SB VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmb2l XL RM SB VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb1h YH RH SB VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 22, static input
+xmb1l YL RH SB VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmb2h XH RM SB VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmb2l XL RM SB VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmbt SB NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ VBN unit
-xrxh VDD XH VSS sky130_fd_pr__res_high_po w=0.35 l=123.6677
-xryh VDD YH VSS sky130_fd_pr__res_high_po w=0.35 l=123.6677
-xrxl VDD XL VSS sky130_fd_pr__res_high_po w=0.35 l=123.6677
-xryl VDD YL VSS sky130_fd_pr__res_high_po w=0.35 l=123.6677
+xrxh VDD XH VSS sky130_fd_pr__res_high_po w=0.69 l=262.16
+xryh VDD YH VSS sky130_fd_pr__res_high_po w=0.69 l=262.16
+xrxl VDD XL VSS sky130_fd_pr__res_high_po w=0.69 l=262.16
+xryl VDD YL VSS sky130_fd_pr__res_high_po w=0.69 l=262.16
+cw_sa SA VSS 5f
+cw_sb SB VSS 5f
 cw_xh XH VSS 5f
 cw_yh YH VSS 5f
 cw_xl XL VSS 5f
 cw_yl YL VSS 5f
 
 * common-mode preamplifiers
-xmh1 CHN LP SH VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ halves average LP and LN
+xmh1 CHN LP SH VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 20, LP and LN halves average
 xmh2 CHN LN SH VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmh3 CHP VCH SH VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmh4 CHP VCH SH VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmht SH NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrhx VDD CHN VSS sky130_fd_pr__res_high_po w=0.35 l=497.5746
-xrhy VDD CHP VSS sky130_fd_pr__res_high_po w=0.35 l=497.5746
-xml1 CLN LP SL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrhx VDD CHN VSS sky130_fd_pr__res_high_po w=0.35 l=497.57
+xrhy VDD CHP VSS sky130_fd_pr__res_high_po w=0.35 l=497.57
+xml1 CLN LP SL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 20
 xml2 CLN LN SL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xml3 CLP VCL SL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xml4 CLP VCL SL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlt SL NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrlx VDD CLN VSS sky130_fd_pr__res_high_po w=0.35 l=497.5746
-xrly VDD CLP VSS sky130_fd_pr__res_high_po w=0.35 l=497.5746
+xrlx VDD CLN VSS sky130_fd_pr__res_high_po w=0.35 l=497.57
+xrly VDD CLP VSS sky130_fd_pr__res_high_po w=0.35 l=497.57
+cw_sh SH VSS 5f
+cw_sl SL VSS 5f
 cw_chp CHP VSS 10f
 cw_chn CHN VSS 10f
 cw_clp CLP VSS 10f
 cw_cln CLN VSS 10f
 
 * window comparators, output low on a trip
-xcdh VDD VSS YH XH NB TMI TDH analyzer_comparator
-xcdl VDD VSS YL XL NB TMI TDL analyzer_comparator
-xcch VDD VSS CHP CHN NB TMI TCH analyzer_comparator
-xccl VDD VSS CLN CLP NB TMI TCL analyzer_comparator
+xcdh VDD VSS YH XH SDH TMI TDH analyzer_comparator
+xmtdh SDH NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcdl VDD VSS YL XL SDL TMI TDL analyzer_comparator
+xmtdl SDL NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcch VDD VSS CHP CHN SCH TMI TCH analyzer_comparator
+xmtch SCH NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xccl VDD VSS CLN CLP SCL TMI TCL analyzer_comparator
+xmtcl SCL NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * flags into the latch
 xfdh VDD VSS TDH FDH analyzer_inverter
@@ -106,31 +127,36 @@ xnorc VDD VSS FCH FCL NC analyzer_nor2
 xany VDD VSS ND NC ANY analyzer_nand2
 xsetb VDD VSS ANY TMI CLRB SETB analyzer_nand3
 xset VDD VSS SETB SET analyzer_inverter
+cw_any ANY VSS 5f
+cw_set SET VSS 5f
+
+* reset-dominant latch and output
 xq VDD VSS CLR QB Q analyzer_nor2
 xqb VDD VSS SET Q QB analyzer_nor2
 xmfailn FAIL QB VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xmfailp FAIL QB VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.35 ad=0.754 as=0.754 pd=5.78 ps=5.78
-cw_set SET VSS 5f
 cw_q Q VSS 5f
 cw_qb QB VSS 5f
 
 .ends analyzer
 
-.subckt analyzer_comparator VDD VSS L1 R1 NB TMI OUT
-xm1 A L1 S1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 20
-xm2 B R1 S1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt1 S1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmda A A VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdb B B VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmxa A B VDD VDD sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08  $ 1.25 times the diode for hysteresis
-xmxb B A VDD VDD sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
-xmoa C A VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmob OUT B VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Every pfet_01v8 here has L of 0.35 um or more. At L = 0.15 um it leaks about
+* 100 nA per um at ff and 105 C, which would dominate the standby current.
+.subckt analyzer_comparator VDD VSS L R S TMI OUT
+xm1 A L S VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 20
+xm2 B R S VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmda A A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ short for speed, offset divides by the preamplifier gain
+xmdb B B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmxa A B VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 1.25 times the diode for hysteresis
+xmxb B A VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmoa C A VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmob OUT B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnc C C VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmno OUT C VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmoff OUT TMI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_a A VSS 5f
 cw_b B VSS 5f
+cw_c C VSS 5f
 cw_out OUT VSS 5f
 .ends analyzer_comparator
 

@@ -5,7 +5,7 @@ xpdinv PD pdb VDD VSS bias_inv wn=0.42 wp=1
 cw_pdb pdb VSS 10f
 
 * reference current into the unit nfet diode
-* the pin is parked at VSS in power-down so that the bench source keeps a path
+* the pin is parked at VSS in power-down, so that the reference source keeps a path
 xirefn IREF pdb VBN VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xirefp IREF PD VBN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xirefoff IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

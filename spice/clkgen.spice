@@ -24,7 +24,7 @@ cw_clk_int clk_int VSS 5f
 xsample clkb p2_off_late sample VDD VSS clkgen_nor2 wn=0.84 wp=4
 cw_sample sample VSS 5f
 
-* early sample leads the other sample phases by the d1 delay
+* sample phases, the early one ahead of the others by the first delay
 xd1 sample sample_late VDD VSS clkgen_delay length=30
 xp1egate sample VDD p1e_n VDD VSS clkgen_nand2 wn=0.84 wp=1
 xp1gate sample_late VDD p1_n VDD VSS clkgen_nand2 wn=0.84 wp=1
@@ -73,7 +73,7 @@ xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd
 .ends clkgen_inv
 
 
-* B is the bottom nfet, so a low B stops A from moving the output
+* B drives the bottom nfet, so that a toggling A draws no current while B is low
 .subckt clkgen_nand2 A B Y VDD VSS wn=0.84 wp=1
 xna Y A mid VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xnb mid B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
@@ -90,7 +90,7 @@ xnb Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 .ends clkgen_nor2
 
 
-* A is the top pfet, so a high A parks the stack
+* A drives the top pfet, so that a toggling B or C draws no current while A is high
 .subckt clkgen_nor3 A B C Y VDD VSS wn=0.42 wp=3
 xpa mid1 A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpb mid2 B mid1 VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.2 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -115,7 +115,8 @@ cw_store store VSS 5f
 .ends clkgen_latch
 
 
-* non-inverting rc delay, poly rc keeps the fast-to-slow spread near 1.5 instead of 2.5 for gates
+* non-inverting delay
+* a poly rc spreads about 1.3 times from fast to slow, where a chain of gates spreads over 2 times
 .subckt clkgen_delay A Y VDD VSS length=20
 xin A a_n VDD VSS clkgen_inv wn=0.84 wp=2
 xr a_n rc VSS sky130_fd_pr__res_high_po w=0.35 l={length}

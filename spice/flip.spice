@@ -26,7 +26,7 @@ xcn4 XN BN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * output reset
 xs4 OUTP OUTN P1 P1B VDD VSS tg_s4
 
-* bottom plates carry the m3 plate to substrate
+* wiring, and the m3 plates to substrate
 cw_bp BP VSS 25f
 cw_bn BN VSS 25f
 cw_xp XP VSS 8f

@@ -1,45 +1,46 @@
 .subckt ota VDD VSS INP INN OUTP OUTN CMC VBN VBP
 
-* input pair, two halves a side for a common-centroid quad
+* input pair
 * tail, ten bias units (100 uA)
 xtail TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* gm/ID 15 at 50 uA, 40 um2 a device for offset
+* gm/ID 16 at 50 uA, 40 um2 a side for offset, in two halves for a common-centroid quad
 xinp1 FN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xinp2 FN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xinn1 FP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xinn2 FP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* folding sources from a local diode, 125 uA each
+* folding sources, 125 uA each from a local diode
+* The 13.5 ratio rather than 12.5 makes up for the diode's larger drain voltage.
 xfoldbias PFB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfoldref PFB PFB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* gm/ID 8 at 125 uA for low mismatch and noise, 200 um2
+* gm/ID 7 at 125 uA, 216 um2, for low mismatch and noise
 xfoldp FP PFB VDD VDD sky130_fd_pr__pfet_01v8 w=108 l=2 ad=31.32 as=31.32 pd=216.58 ps=216.58
 xfoldn FN PFB VDD VDD sky130_fd_pr__pfet_01v8 w=108 l=2 ad=31.32 as=31.32 pd=216.58 ps=216.58
 
 * cascodes
-* gm/ID 12 at 75 uA, short for the folding-node pole
+* gm/ID 12 at 72 uA, short for the folding-node pole
 xpcasp OUTP VBPC FP VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xpcasn OUTN VBPC FN VDD sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* gm/ID 15 at 75 uA
+* gm/ID 15 at 72 uA
 xncasp OUTP VBNC SP VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xncasn OUTN VBNC SN VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
-* sinks driven by the common-mode loop, gm/ID 12 at 75 uA, 100 um2 for offset
+* sinks driven by the common-mode loop, gm/ID 12 at 72 uA, 100 um2 for offset
 xsinkp SP CMC VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 xsinkn SN CMC VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
-* Miller compensation of the common-mode loop around the sinks
+* Miller compensation of the common-mode loop around the sinks, with nulling resistors
 xccp CMC ZP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrzp ZP OUTP VSS sky130_fd_pr__res_high_po w=0.35 l=15
+xrzp ZP OUTP VSS sky130_fd_pr__res_high_po w=0.35 l=8
 xccn CMC ZN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrzn ZN OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=15
+xrzn ZN OUTN VSS sky130_fd_pr__res_high_po w=0.35 l=8
 
 * cascode gate levels
 xbpcn VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* sets about 0.3 V across the folding sources
+* leaves 0.3 to 0.45 V across the folding sources
 xbpcp VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbncp VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* sets about 0.2 V across the sinks
+* leaves about 0.2 V across the sinks
 xbncn VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 cw_tail TAIL VSS 10f

@@ -127,7 +127,7 @@ def test_function_error_against_sampled_input(tmp_path):
     path = write_table(tmp_path / "function.txt",
                        {"time": time, "clk": clock, "out": held, "in": signal, "p1e": strobe})
     figures = post.function(measure.read_table(path, ["time", "clk", "out", "in", "p1e"]))
-    assert figures["error_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["error_mv"] == pytest.approx(3.0, abs=0.05)
 
 
 def test_cli_fails_on_garbled_input(tmp_path, capsys):
@@ -186,3 +186,30 @@ def test_stability_takes_the_worse_common_mode_margin(tmp_path):
         weak_margin, _ = measure.phase_margin(frequency, weak)
         assert figures["cm_pm_deg"] == pytest.approx(weak_margin)
         assert figures["dm_pm_deg"] > figures["cm_pm_deg"]
+
+
+def sine_record(periods=22):
+    time = np.arange(0.0, periods * PERIOD + STEP / 2, 0.1e-9)
+    signal = 0.7 * np.sin(2 * np.pi * 507.8125e3 * time)
+    strobes = np.arange(1, periods) * PERIOD - 100e-9
+    return time, signal, strobes
+
+
+def test_aperture_fit_finds_a_fixed_delay():
+    time, signal, strobes = sine_record()
+    held = np.interp(strobes - 2e-9, time, signal)
+    delay, error = measure.aperture_fit(time, signal, strobes, held, 5e-9)
+    assert delay == pytest.approx(-2e-9, abs=0.02e-9)
+    assert error < 0.05e-3
+
+
+def test_aperture_fit_keeps_gain_error_and_refuses_a_wrong_edge():
+    time, signal, strobes = sine_record()
+    halved = 0.5 * np.interp(strobes, time, signal)
+    _, error = measure.aperture_fit(time, signal, strobes, halved, 5e-9)
+    assert error == pytest.approx(0.35, rel=0.02)
+    late = np.interp(strobes + 100e-9, time, signal)
+    with pytest.raises(measure.MeasurementError):
+        measure.aperture_fit(time, signal, strobes, late, 5e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.aperture_fit(time, signal, strobes, -np.interp(strobes, time, signal), 5e-9)

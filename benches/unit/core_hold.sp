@@ -42,7 +42,7 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 .control
 set num_threads=1
 option reltol=1e-4 vntol=1e-7
-save outp outn inp inn vdd#branch vp1n#branch vp1nb#branch vp1#branch vp1b#branch vp1e#branch vp1eb#branch vp2#branch vp2b#branch
+save outp outn inp inn vdd#branch vcmi#branch vp1n#branch vp1nb#branch vp1#branch vp1b#branch vp1e#branch vp1eb#branch vp2#branch vp2b#branch
 tran 0.05n 1700n
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
@@ -53,28 +53,36 @@ meas tran sampled find vin at=701n
 meas tran held_previous find vout at=590n
 meas tran out_cm find vcm at=790n
 meas tran supply_current avg vdd#branch from=300n to=500n
+meas tran vcmi_current avg vcmi#branch from=300n to=500n
+let vcmi_magnitude = abs(vcmi#branch)
+meas tran vcmi_peak max vcmi_magnitude from=300n to=500n
+meas tran slew_time trig vout val=0.14 rise=4 targ vout val=0.42 rise=4
 let settle_error_mv = (held - final)*1e3
 let function_error_mv = (held - sampled)*1e3
 let repeat_error_mv = (held - held_previous)*1e3
 let out_cm_error_mv = (out_cm - 4/9*supply)*1e3
 let core_current_ua = -supply_current*1e6
-print settle_error_mv function_error_mv repeat_error_mv out_cm_error_mv core_current_ua
+let vcmi_current_ua = -vcmi_current*1e6
+let vcmi_peak_ua = vcmi_peak*1e6
+let slew_v_per_us = 0.28/slew_time/1e6
+print settle_error_mv function_error_mv repeat_error_mv out_cm_error_mv core_current_ua vcmi_current_ua vcmi_peak_ua slew_v_per_us
+* gate charge drawn by each phase line over one edge
 meas tran charge_p1n integ vp1n#branch from=201.9n to=204n
-let c_p1n_ff = -1*charge_p1n/supply*1e15
+let c_p1n_ff = -charge_p1n/supply*1e15
 meas tran charge_p1nb integ vp1nb#branch from=201.9n to=204n
-let c_p1nb_ff = 1*charge_p1nb/supply*1e15
+let c_p1nb_ff = charge_p1nb/supply*1e15
 meas tran charge_p1 integ vp1#branch from=201.9n to=204n
-let c_p1_ff = -1*charge_p1/supply*1e15
+let c_p1_ff = -charge_p1/supply*1e15
 meas tran charge_p1b integ vp1b#branch from=201.9n to=204n
-let c_p1b_ff = 1*charge_p1b/supply*1e15
+let c_p1b_ff = charge_p1b/supply*1e15
 meas tran charge_p1e integ vp1e#branch from=201.9n to=204n
-let c_p1e_ff = -1*charge_p1e/supply*1e15
+let c_p1e_ff = -charge_p1e/supply*1e15
 meas tran charge_p1eb integ vp1eb#branch from=201.9n to=204n
-let c_p1eb_ff = 1*charge_p1eb/supply*1e15
+let c_p1eb_ff = charge_p1eb/supply*1e15
 meas tran charge_p2 integ vp2#branch from=303.4n to=305.5n
-let c_p2_ff = -1*charge_p2/supply*1e15
+let c_p2_ff = -charge_p2/supply*1e15
 meas tran charge_p2b integ vp2b#branch from=303.4n to=305.5n
-let c_p2b_ff = 1*charge_p2b/supply*1e15
+let c_p2b_ff = charge_p2b/supply*1e15
 print c_p1n_ff c_p1nb_ff c_p1_ff c_p1b_ff c_p1e_ff c_p1eb_ff c_p2_ff c_p2b_ff
 .endc
 .end

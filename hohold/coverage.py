@@ -1,0 +1,259 @@
+"""Fault coverage of the self-test over the switch and capacitor fault list.
+
+Each fault is planted in a copy of the transistor netlist that signoff hands
+over, the bist deck is run on it, and the run stops at the first latched FAIL.
+The fault models follow A common-mode BIST technique for fully-differential
+sample-and-hold circuits, section 4: 100 ohm shorts between gate and drain,
+gate and source, drain and source; drain, source and gate opens as 100 Mohm in
+parallel with 10 fF (the gate one to ground); every hold capacitor shorted and
+changed by -30% and +30%.
+"""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hohold import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+SWITCHES = ("xs1np", "xs1tp", "xs2p", "xs3p", "xs1nn", "xs1tn", "xs2n", "xs3n", "xs4")
+SIDES = {"p": ("xcp1", "xcp2", "xcp3", "xcp4"), "n": ("xcn1", "xcn2", "xcn3", "xcn4")}
+TRANSISTOR_FAULTS = ("short_gd", "short_gs", "short_ds", "open_d", "open_s", "open_g")
+CAPACITOR_FAULTS = ("short", "low", "high")
+SHORT_OHMS = 100
+OPEN_OHMS = "100meg"
+OPEN_FARADS = "10f"
+STANDARD_CELL = "sky130_fd_sc_hd__buf_2"
+
+
+class CoverageError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Fault:
+    name: str
+    kind: str
+    instance: str
+    device: str = ""
+
+
+def subcircuits(netlist):
+    """Map each subcircuit name to the list of its lines, .subckt to .ends."""
+    blocks = {}
+    current = None
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1]
+            blocks[current] = [line]
+        elif current is not None:
+            blocks[current].append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+    return blocks
+
+
+def instance_model(line):
+    words = [word for word in line.split() if "=" not in word]
+    return words[-1]
+
+
+def find_line(block, name):
+    for index, line in enumerate(block):
+        words = line.split()
+        if words and words[0].lower() == name.lower():
+            return index
+    raise CoverageError(f"no instance {name} in subcircuit {block[0].split()[1]}")
+
+
+def fault_list(netlist):
+    """Every fault of the list, in a fixed order."""
+    blocks = subcircuits(netlist)
+    if "flip" not in blocks:
+        raise CoverageError("the netlist has no subcircuit flip")
+    flip = blocks["flip"]
+    faults = []
+    for switch in SWITCHES:
+        model = instance_model(flip[find_line(flip, switch)])
+        if model not in blocks:
+            raise CoverageError(f"switch {switch} uses {model}, which the netlist does not define")
+        devices = [line.split()[0] for line in blocks[model][1:]
+                   if line[:1].lower() == "x" and "fet" in instance_model(line)]
+        if len(devices) != 2:
+            raise CoverageError(f"{model} holds {len(devices)} transistors, not a transmission gate")
+        for device in devices:
+            for kind in TRANSISTOR_FAULTS:
+                faults.append(Fault(f"{switch}.{device}.{kind}", kind, switch, device))
+    for side, units in SIDES.items():
+        for unit in units:
+            find_line(flip, unit)
+        for kind in CAPACITOR_FAULTS:
+            faults.append(Fault(f"hold_{side}.{kind}", kind, side))
+    return faults
+
+
+def plant_transistor(blocks, fault):
+    flip = list(blocks["flip"])
+    index = find_line(flip, fault.instance)
+    model = instance_model(flip[index])
+    faulty = f"{model}_{fault.instance}_fault"
+    flip[index] = re.sub(rf"\b{model}\b", faulty, flip[index])
+
+    gate_block = list(blocks[model])
+    gate_block[0] = gate_block[0].replace(model, faulty, 1)
+    row = find_line(gate_block, fault.device)
+    words = gate_block[row].split()
+    drain, gate, source, body = words[1:5]
+    added = []
+    if fault.kind == "short_gd":
+        added.append(f"rfault {gate} {drain} {SHORT_OHMS}")
+    elif fault.kind == "short_gs":
+        added.append(f"rfault {gate} {source} {SHORT_OHMS}")
+    elif fault.kind == "short_ds":
+        added.append(f"rfault {drain} {source} {SHORT_OHMS}")
+    elif fault.kind in ("open_d", "open_s"):
+        position = 1 if fault.kind == "open_d" else 3
+        end = words[position]
+        words[position] = "fault_open"
+        added += [f"rfault fault_open {end} {OPEN_OHMS}", f"cfault fault_open {end} {OPEN_FARADS}"]
+    elif fault.kind == "open_g":
+        words[2] = "fault_open"
+        added += [f"rfault fault_open 0 {OPEN_OHMS}", f"cfault fault_open 0 {OPEN_FARADS}"]
+    else:
+        raise CoverageError(f"unknown transistor fault {fault.kind}")
+    gate_block[row] = " ".join(words)
+    gate_block[-1:-1] = added
+    blocks = dict(blocks)
+    blocks["flip"] = flip
+    blocks[faulty] = gate_block
+    return blocks
+
+
+def plant_capacitor(blocks, fault):
+    flip = list(blocks["flip"])
+    units = SIDES[fault.instance]
+    if fault.kind == "short":
+        words = flip[find_line(flip, units[0])].split()
+        flip[-1:-1] = [f"rfault {words[1]} {words[2]} {SHORT_OHMS}"]
+    else:
+        scale = math.sqrt(0.7 if fault.kind == "low" else 1.3)
+        for unit in units:
+            index = find_line(flip, unit)
+            flip[index] = re.sub(r"\b([wl])=([0-9.eE+-]+)",
+                                 lambda match: f"{match.group(1)}={float(match.group(2)) * scale:.4f}",
+                                 flip[index])
+    blocks = dict(blocks)
+    blocks["flip"] = flip
+    return blocks
+
+
+def plant(netlist, fault):
+    """The netlist with one fault planted; other subcircuits are unchanged."""
+    blocks = subcircuits(netlist)
+    if fault.kind in TRANSISTOR_FAULTS:
+        blocks = plant_transistor(blocks, fault)
+    else:
+        blocks = plant_capacitor(blocks, fault)
+    return "\n".join("\n".join(block) for block in blocks.values()) + "\n"
+
+
+def standard_cell():
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = library.read_text()
+    match = re.search(rf"^\.subckt {STANDARD_CELL} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise CoverageError(f"{STANDARD_CELL} is not in {library}")
+    return match.group(0) + "\n"
+
+
+def bist_deck(header, netlist_path, vdd):
+    """The bist bench, made to stop at the first latched FAIL."""
+    body = (ROOT / "benches/bist.sp").read_text().splitlines()[1:]
+    lines = [f"hohold bist bench, fault run", f".include {header}", f".include {netlist_path}",
+             ".include cell.spice"]
+    for line in body:
+        if line.startswith(".include "):
+            line = f".include {ROOT / line.split()[1]}"
+        line = line.replace("$ROOT", str(ROOT))
+        if line.strip().lower() == "set num_threads=1":
+            line += f"\nstop when v(fail) > {0.5 * vdd}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, header, netlist, vdd):
+    """Run the bist deck on netlist in folder and say whether FAIL was latched."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(netlist)
+    (folder / "cell.spice").write_text(standard_cell())
+    deck = folder / "bist.sp"
+    deck.write_text(bist_deck(header, folder / "cells.spice", vdd))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (folder / "bist.txt").exists():
+        raise CoverageError(f"ngspice failed in {folder}")
+    return verdict(measure.read_table(folder / "bist.txt", ["time", "fail", "start", "done", "pass"]), vdd)
+
+
+def verdict(table, vdd):
+    """True when the self-test reports a fault: FAIL latched after start, or no pass."""
+    level = 0.5 * vdd
+    start = measure.crossings(table["time"], table["start"], level, "rise")
+    if len(start) != 1:
+        raise CoverageError("the record holds no single start request")
+    after = table["time"] > start[0]
+    if np.any(table["fail"][~after] > level):
+        raise CoverageError("FAIL was high before the self-test started")
+    if np.any(table["fail"][after] > level):
+        return True
+    done = table["done"] > level
+    if not np.any(done):
+        raise CoverageError("the self-test neither failed nor finished")
+    return not table["pass"][np.argmax(done)] > level
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="fault coverage of the hohold self-test")
+    parser.add_argument("--jobs", type=int, default=max(1, min(8, os.cpu_count() or 1)))
+    args = parser.parse_args(argv)
+
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    except (KeyError, OSError, ValueError) as error:
+        print(f"error: coverage needs the signoff environment: {error}", file=sys.stderr)
+        return 1
+
+    try:
+        faults = fault_list(netlist)
+        if run(folder / "fault_free", header, netlist, vdd):
+            raise CoverageError("the fault-free macro fails its self-test, so no fault can be judged")
+        with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            outcome = dict(zip(faults, pool.map(
+                lambda fault: run(folder / fault.name, header, plant(netlist, fault), vdd), faults)))
+    except (CoverageError, measure.MeasurementError) as error:
+        print(f"error: coverage: {error}", file=sys.stderr)
+        return 1
+
+    missed = [fault.name for fault in faults if not outcome[fault]]
+    for name in missed:
+        print(f"missed fault {name}")
+    print(f"faults = {len(faults)}")
+    print(f"detected = {len(faults) - len(missed)}")
+    print(f"detected_pct = {100.0 * (len(faults) - len(missed)) / len(faults):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

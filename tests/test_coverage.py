@@ -1,0 +1,117 @@
+import numpy as np
+import pytest
+
+from hohold import coverage
+
+GATES = """.subckt tg_big A B CTRL CTRLB VDD VSS
+xn A CTRL B VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15
+xp A CTRLB B VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35
+.ends tg_big
+"""
+
+FLIP = """.subckt flip VDD VSS INP INN VTCM VCMI XP XN OUTP OUTN P1N P1NB P1T P1TB P1 P1B P1E P1EB P2 P2B
+xs1np INP BP P1N P1NB VDD VSS tg_big
+xs1tp VTCM BP P1T P1TB VDD VSS tg_big
+xs2p XP VCMI P1E P1EB VDD VSS tg_big
+xs3p BP OUTP P2 P2B VDD VSS tg_big
+xcp1 XP BP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcp2 XP BP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcp3 XP BP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcp4 XP BP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xs1nn INN BN P1N P1NB VDD VSS tg_big
+xs1tn VTCM BN P1T P1TB VDD VSS tg_big
+xs2n XN VCMI P1E P1EB VDD VSS tg_big
+xs3n BN OUTN P2 P2B VDD VSS tg_big
+xcn1 XN BN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcn2 XN BN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcn3 XN BN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcn4 XN BN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xs4 OUTP OUTN P1 P1B VDD VSS tg_big
+.ends flip
+"""
+
+NETLIST = GATES + FLIP
+
+
+def block_of(netlist, name):
+    return coverage.subcircuits(netlist)[name]
+
+
+def test_fault_list_counts_every_device_and_capacitor():
+    faults = coverage.fault_list(NETLIST)
+    assert len(faults) == 9 * 2 * 6 + 2 * 3
+    assert len({fault.name for fault in faults}) == len(faults)
+    assert faults[0].name == "xs1np.xn.short_gd"
+    assert faults[-1].name == "hold_n.high"
+
+
+def test_fault_list_refuses_a_netlist_without_the_network():
+    with pytest.raises(coverage.CoverageError):
+        coverage.fault_list(GATES)
+    with pytest.raises(coverage.CoverageError):
+        coverage.fault_list(NETLIST.replace("xs4 OUTP", "xs5 OUTP"))
+
+
+def test_gate_drain_short_lands_on_one_instance_only():
+    fault = coverage.Fault("xs3p.xp.short_gd", "short_gd", "xs3p", "xp")
+    planted = coverage.plant(NETLIST, fault)
+    faulty = block_of(planted, "tg_big_xs3p_fault")
+    assert "rfault CTRLB A 100" in faulty
+    flip = block_of(planted, "flip")
+    assert flip[coverage.find_line(flip, "xs3p")].endswith("tg_big_xs3p_fault")
+    assert flip[coverage.find_line(flip, "xs3n")].endswith("tg_big")
+    assert block_of(planted, "tg_big") == block_of(NETLIST, "tg_big")
+
+
+def test_opens_rewire_the_named_terminal():
+    drain = block_of(coverage.plant(NETLIST, coverage.Fault("a", "open_d", "xs2n", "xn")), "tg_big_xs2n_fault")
+    assert drain[1].split()[1:5] == ["fault_open", "CTRL", "B", "VSS"]
+    assert "rfault fault_open A 100meg" in drain
+    source = block_of(coverage.plant(NETLIST, coverage.Fault("b", "open_s", "xs2n", "xp")), "tg_big_xs2n_fault")
+    assert source[2].split()[1:5] == ["A", "CTRLB", "fault_open", "VDD"]
+    gate = block_of(coverage.plant(NETLIST, coverage.Fault("c", "open_g", "xs2n", "xn")), "tg_big_xs2n_fault")
+    assert gate[1].split()[1:5] == ["A", "fault_open", "B", "VSS"]
+    assert "cfault fault_open 0 10f" in gate
+
+
+def test_capacitor_faults_scale_area_by_thirty_percent():
+    low = block_of(coverage.plant(NETLIST, coverage.Fault("hold_p.low", "low", "p")), "flip")
+    high = block_of(coverage.plant(NETLIST, coverage.Fault("hold_n.high", "high", "n")), "flip")
+    unit_low = low[coverage.find_line(low, "xcp2")]
+    unit_high = high[coverage.find_line(high, "xcn4")]
+    assert "w=8.3666 l=8.3666" in unit_low
+    assert "w=11.4018 l=11.4018" in unit_high
+    assert "w=10 l=10" in low[coverage.find_line(low, "xcn1")]
+    shorted = block_of(coverage.plant(NETLIST, coverage.Fault("hold_n.short", "short", "n")), "flip")
+    assert "rfault XN BN 100" in shorted
+
+
+def record(fail_at=None, pass_level=1.8):
+    time = np.linspace(0, 7e-6, 701)
+    start = np.where(time > 0.333e-6, 1.8, 0.0)
+    fail = np.where(time > fail_at, 1.8, 0.0) if fail_at is not None else np.zeros_like(time)
+    done = np.where(time > 5.5e-6, 1.8, 0.0)
+    passed = np.where(time > 5.5e-6, pass_level, 0.0)
+    return {"time": time, "start": start, "fail": fail, "done": done, "pass": passed}
+
+
+def test_verdict_reads_latched_fail_and_pass():
+    assert coverage.verdict(record(fail_at=1.2e-6), 1.8) is True
+    assert coverage.verdict(record(), 1.8) is False
+    assert coverage.verdict(record(pass_level=0.0), 1.8) is True
+
+
+def test_verdict_refuses_fail_before_start_and_unfinished_runs():
+    with pytest.raises(coverage.CoverageError):
+        coverage.verdict(record(fail_at=0.1e-6), 1.8)
+    unfinished = record()
+    unfinished["done"] = np.zeros_like(unfinished["time"])
+    with pytest.raises(coverage.CoverageError):
+        coverage.verdict(unfinished, 1.8)
+
+
+def test_main_fails_without_the_signoff_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert coverage.main([]) == 1
+    assert "error" in capsys.readouterr().err
