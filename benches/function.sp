@@ -19,9 +19,10 @@ tran 0.1n 4.1u 0 0.5n
 let clk = v(xbench.clk)
 let out = v(outp) - v(outn)
 let in = v(xbench.inp) - v(xbench.inn)
+let cm = (v(outp) + v(outn)) / 2
 let p1e = v(xbench.xdut.p1e)
 set wr_singlescale
 set wr_vecnames
-wrdata function.txt clk out in p1e
+wrdata function.txt clk out in p1e cm
 .endc
 .end

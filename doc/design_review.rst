@@ -67,3 +67,33 @@ The plan of hohold was reviewed before design work by reviewers who had no part 
      - minor
      - Stimulus levels within 1% of VDD from matched resistor units.
      - bist bench, which prints both levels
+   * - R12
+     - Each sample phase S2 recharges both top plates from VCMI + VOCM - 0.9 V back to VCMI, about 2 uA of pulsed average current at 1.62 V. The plan's filtered 10 uA ladder tap, about 130 kohm with its filter resistor, sags by more than 100 mV and starves the OTA input pair at the slow corner. Found while sizing the bias block.
+     - serious
+     - VCMI has its own divider of about 2 kohm Thevenin with a 20 pF MOS capacitor. Its sag is 3.3 mV at the slow corner. The divider costs about 170 uA, within the 1.0 mA active limit.
+     - bias unit bench (vcmi_sag_mv), power bench (row iactive), function and settle benches at every corner
+   * - R13
+     - The specification gives an output common mode of 0.8 V, but VOCM is 4/9 VDD, so the next stage receives 0.72 V at 1.62 V and 0.88 V at 1.98 V. Every figure of the plan is differential and the self-test window follows the same moving level, so no row saw it. Found in a second reading of the plan.
+     - serious
+     - Not fixed yet. A fixed 0.8 V reference, lifted toward VDD for the CMFB as the outputs are, needs a new input and a second review. The function bench now prints the held output common mode against 0.8 V at every corner, under the project's own row output_cm, which stays on the list of open items.
+     - function bench (row output_cm)
+   * - R14
+     - The plan set DONE at cycle 23 but never cleared it, and START was not synchronised. After a passing run a second request read DONE and the old PASS at once, and a START pulse one processor clock long could fall between CLK edges and start nothing while the old result stayed readable. Found in a second reading of the plan.
+     - serious
+     - START is a level synchronised by two flip-flops and accepted when two successive edges agree. DONE and PASS are cleared once START is seen low, so a request needs DONE low first. A pulse shorter than one CLK period starts no run.
+     - Icarus handshake testbench run by pytest (a passing run, a failing run requested from an unrelated 7.3 MHz clock, a 10 ns start pulse)
+   * - R15
+     - A second review of the changed plan added up the active current items to 566 uA, against the 500 uA that the plan quoted before any circuit existed.
+     - minor
+     - The budget is 566 uA. The figure measured on the schematic is in the results table of the README.
+     - power bench (row iactive)
+   * - R16
+     - The same review recomputed the analyzer's difference window from the lift, the tap step of VDD/126 and the 9% gm ratio of the replica pair as 0.0173 VDD, 28.0 to 34.3 mV over the supply range, against the 30 to 38 mV that the plan stated.
+     - minor
+     - The window is set by the tap step and scales with VDD. Its trip points with comparator hysteresis and delay are 30.3 mV at slow, 34.3 mV at typical and 38.0 mV at fast (analyzer unit bench).
+     - analyzer unit bench, bist bench (difference margin)
+   * - R17
+     - The standby budget had no breakdown, and an off pfet_01v8 at L = 0.15 um leaks about 116 nA/um at the fast corner, so three minimum-length drivers would use the whole 1 uA.
+     - minor
+     - Every PMOS that is off with the supply across it in power-down has L of 0.2 um or more in the logic and 0.25 um or more as a rail switch.
+     - standby bench (row standby)

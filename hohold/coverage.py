@@ -32,6 +32,8 @@ SHORT_OHMS = 100
 OPEN_OHMS = "100meg"
 OPEN_FARADS = "10f"
 STANDARD_CELL = "sky130_fd_sc_hd__buf_2"
+START_REQUEST = "vstart start 0 pwl(0 0 333n 0 333.2n {vdd})"
+START_TIME = 333e-9
 
 
 class CoverageError(RuntimeError):
@@ -176,8 +178,16 @@ def standard_cell():
 
 
 def bist_deck(header, netlist_path, vdd):
-    """The bist bench, made to stop at the first latched FAIL."""
-    body = (ROOT / "benches/bist.sp").read_text().splitlines()[1:]
+    """The bist bench, made to stop at the first FAIL that the sequencer counts, or when DONE rises.
+
+    The sequencer counts FAIL only while CLR is low, so a latch left set from
+    before the run (its state at the operating point is not defined) is no
+    detection.
+    """
+    text = (ROOT / "benches/bist.sp").read_text()
+    if START_REQUEST not in text:
+        raise CoverageError(f"the bist bench no longer requests the self-test with {START_REQUEST}")
+    body = text.splitlines()[1:]
     lines = [f"hohold bist bench, fault run", f".include {header}", f".include {netlist_path}",
              ".include cell.spice"]
     for line in body:
@@ -185,7 +195,8 @@ def bist_deck(header, netlist_path, vdd):
             line = f".include {ROOT / line.split()[1]}"
         line = line.replace("$ROOT", str(ROOT))
         if line.strip().lower() == "set num_threads=1":
-            line += f"\nstop when v(fail) > {0.5 * vdd}"
+            line += (f"\nstop when v(fail) > {0.5 * vdd} when v(xbench.clr) < {0.5 * vdd} when time > {START_TIME}"
+                     f"\nstop when v(done) > {0.9 * vdd}")
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -201,24 +212,29 @@ def run(folder, header, netlist, vdd):
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not (folder / "bist.txt").exists():
         raise CoverageError(f"ngspice failed in {folder}")
-    return verdict(measure.read_table(folder / "bist.txt", ["time", "fail", "start", "done", "pass"]), vdd)
+    return verdict(measure.read_table(folder / "bist.txt", ["time", "fail", "clr", "start", "done", "pass"]), vdd)
 
 
 def verdict(table, vdd):
-    """True when the self-test reports a fault: FAIL latched after start, or no pass."""
+    """True when the self-test reports a fault: FAIL while CLR is low, or no pass."""
     level = 0.5 * vdd
     start = measure.crossings(table["time"], table["start"], level, "rise")
     if len(start) != 1:
         raise CoverageError("the record holds no single start request")
-    after = table["time"] > start[0]
-    if np.any(table["fail"][~after] > level):
-        raise CoverageError("FAIL was high before the self-test started")
-    if np.any(table["fail"][after] > level):
+    watched = (table["time"] > start[0]) & (table["clr"] < level)
+    if np.any(table["fail"][watched] > level):
         return True
-    done = table["done"] > level
-    if not np.any(done):
+    if not table["done"][-1] > level:
         raise CoverageError("the self-test neither failed nor finished")
-    return not table["pass"][np.argmax(done)] > level
+    return not table["pass"][-1] > level
+
+
+def judge(folder, header, netlist, fault, vdd):
+    """True or False as the self-test caught the fault, or the reason it could not be judged."""
+    try:
+        return run(folder / fault.name, header, plant(netlist, fault), vdd)
+    except (CoverageError, measure.MeasurementError) as error:
+        return str(error)
 
 
 def main(argv=None):
@@ -240,15 +256,19 @@ def main(argv=None):
         if run(folder / "fault_free", header, netlist, vdd):
             raise CoverageError("the fault-free macro fails its self-test, so no fault can be judged")
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            outcome = dict(zip(faults, pool.map(
-                lambda fault: run(folder / fault.name, header, plant(netlist, fault), vdd), faults)))
+            outcome = dict(zip(faults, pool.map(lambda fault: judge(folder, header, netlist, fault, vdd), faults)))
     except (CoverageError, measure.MeasurementError) as error:
         print(f"error: coverage: {error}", file=sys.stderr)
         return 1
 
-    missed = [fault.name for fault in faults if not outcome[fault]]
-    for name in missed:
-        print(f"missed fault {name}")
+    # a fault whose run cannot be judged counts as missed and is printed with its reason
+    missed = [fault.name for fault in faults if outcome[fault] is not True]
+    for fault in faults:
+        if outcome[fault] is False:
+            print(f"missed fault {fault.name}")
+        elif outcome[fault] is not True:
+            print(f"unjudged fault {fault.name}: {outcome[fault]}")
+    print(f"unjudged = {sum(1 for fault in faults if outcome[fault] not in (True, False))}")
     print(f"faults = {len(faults)}")
     print(f"detected = {len(faults) - len(missed)}")
     print(f"detected_pct = {100.0 * (len(faults) - len(missed)) / len(faults):.4g}")

@@ -21,6 +21,7 @@ PSRR_BIN = 5
 PSRR_SAMPLES = 25
 PERIOD = 200e-9
 APERTURE_RANGE = 5e-9
+OUTPUT_COMMON_MODE = 0.8
 BIST_CYCLES = 32
 
 
@@ -34,10 +35,20 @@ def function(table):
         if len(near) != 1:
             raise measure.MeasurementError(f"no single sampling edge near the CLK edge at {edge:.4g} s")
         instants.append(near[0])
-    aperture, error = measure.aperture_fit(table["time"], table["in"], np.array(instants), held, APERTURE_RANGE)
+    figures = {}
+    try:
+        aperture, error = measure.aperture_fit(table["time"], table["in"], np.array(instants), held, APERTURE_RANGE)
+        figures["aperture_ns"] = 1e9 * aperture
+    except measure.MeasurementError:
+        # held values that do not follow the input are a circuit failure, judged at the strobe edge itself
+        aperture = 0.0
+        error = measure.worst_error(held, measure.sample(table["time"], table["in"], instants))
     sampled = measure.sample(table["time"], table["in"], np.array(instants) + aperture)
-    return {"error_mv": 1e3 * error, "aperture_ns": 1e9 * aperture,
-            "swing_mv": 1e3 * float(np.max(np.abs(sampled)))}
+    _, common = measure.held_values(table["time"], table["clk"], table["cm"], READ_DELAY, 4, 16)
+    figures["error_mv"] = 1e3 * error
+    figures["swing_mv"] = 1e3 * float(np.max(np.abs(sampled)))
+    figures["cm_error_mv"] = 1e3 * measure.worst_error(common, np.full_like(common, OUTPUT_COMMON_MODE))
+    return figures
 
 
 def settle(table):
@@ -144,11 +155,19 @@ def bist(table):
     common = 0.5 * (table["outp"][watched] + table["outn"][watched]) - 4.0 / 9.0 * table["vdd"][watched]
     figures["difference_peak_mv"] = 1e3 * float(np.max(np.abs(difference)))
     figures["common_peak_mv"] = 1e3 * float(np.max(np.abs(common)))
+
+    # least margin at the inputs of each pair of window comparators
+    for window in ("difference", "common"):
+        margins = []
+        for side in ("high", "low"):
+            signal = table[f"{window}_{side}"][watched]
+            margins.append(float(np.min(signal * np.sign(np.median(signal)))))
+        figures[f"{window}_margin_mv"] = 1e3 * min(margins)
     return figures
 
 
 BENCHES = {
-    "function": (function, ["time", "clk", "out", "in", "p1e"]),
+    "function": (function, ["time", "clk", "out", "in", "p1e", "cm"]),
     "settle": (settle, ["time", "clk", "out"]),
     "thd": (thd, ["time", "clk", "out"]),
     "psrr": (psrr, ["time", "clk", "out", "vdd"]),
@@ -156,7 +175,8 @@ BENCHES = {
     "wake": (wake, ["time", "clk", "out", "pd"]),
     "power": (power, ["time", "isupply"]),
     "standby": (standby, ["time", "isupply"]),
-    "bist": (bist, ["time", "clk", "outp", "outn", "done", "pass", "fail", "tm", "tmc", "clr", "vtcm", "vdd", "start"]),
+    "bist": (bist, ["time", "clk", "outp", "outn", "done", "pass", "fail", "tm", "tmc", "clr", "vtcm", "vdd", "start",
+                       "difference_high", "difference_low", "common_high", "common_low"]),
     "stability": (stability, ["frequency", "dm_re", "dm_im", "cmh_re", "cmh_im", "cms_re", "cms_im"]),
 }
 

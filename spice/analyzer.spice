@@ -15,7 +15,7 @@ cw_ng NG VSS 10f
 * The VBP mirror is gated at its source. A pfet_01v8_lvt gate switch on VBP leaks
 * about 270 nA from VDD into the bias line at ff and 105 C while TM is low.
 xmbiason PS TMB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbias NB VBP PS VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbias NB VBP PS VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ VBP unit
 xmbiasd NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 19, W=4 copies carry 2.5 uA
 xmnboff NB TMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_ps PS VSS 5f
@@ -62,8 +62,8 @@ cw_vcl VCL VSS 10f
 * difference amplifier with its replica on RH and RM
 * Each device is split in two drains, one into each load pair, so that the
 * difference of the two tail currents moves both loads of a pair alike and
-* leaves the window untouched. The replica is twice the area for offset and its
-* gm is 9% higher, which the RH step allows for.
+* leaves the window untouched. The replica has twice the area for offset, so its
+* gm is about 9% higher at the same current. The RH step of VDD/126 includes that.
 xma1h XH LP SA VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ gm/ID 20, 32 um2 a side for offset
 xma1l YL LP SA VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xma2h YH LN SA VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -90,7 +90,7 @@ xmh1 CHN LP SH VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 xmh2 CHN LN SH VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmh3 CHP VCH SH VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmh4 CHP VCH SH VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmht SH NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmht SH NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2.5 uA tail
 xrhx VDD CHN VSS sky130_fd_pr__res_high_po w=0.35 l=497.57
 xrhy VDD CHP VSS sky130_fd_pr__res_high_po w=0.35 l=497.57
 xml1 CLN LP SL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 20
@@ -109,11 +109,11 @@ cw_cln CLN VSS 10f
 
 * window comparators, output low on a trip
 xcdh VDD VSS YH XH SDH TMI TDH analyzer_comparator
-xmtdh SDH NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtdh SDH NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 5 uA, catches a 30 ns excursion
 xcdl VDD VSS YL XL SDL TMI TDL analyzer_comparator
 xmtdl SDL NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcch VDD VSS CHP CHN SCH TMI TCH analyzer_comparator
-xmtch SCH NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtch SCH NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2.5 uA, the common-mode window is wide
 xccl VDD VSS CLN CLP SCL TMI TCL analyzer_comparator
 xmtcl SCL NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

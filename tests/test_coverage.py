@@ -92,7 +92,8 @@ def record(fail_at=None, pass_level=1.8):
     fail = np.where(time > fail_at, 1.8, 0.0) if fail_at is not None else np.zeros_like(time)
     done = np.where(time > 5.5e-6, 1.8, 0.0)
     passed = np.where(time > 5.5e-6, pass_level, 0.0)
-    return {"time": time, "start": start, "fail": fail, "done": done, "pass": passed}
+    clr = np.where((time > 1.2e-6) & (time < 5e-6), 0.0, 1.8)
+    return {"time": time, "start": start, "fail": fail, "done": done, "pass": passed, "clr": clr}
 
 
 def test_verdict_reads_latched_fail_and_pass():
@@ -101,9 +102,15 @@ def test_verdict_reads_latched_fail_and_pass():
     assert coverage.verdict(record(pass_level=0.0), 1.8) is True
 
 
-def test_verdict_refuses_fail_before_start_and_unfinished_runs():
-    with pytest.raises(coverage.CoverageError):
-        coverage.verdict(record(fail_at=0.1e-6), 1.8)
+def test_verdict_ignores_fail_while_clear_is_high():
+    early = record(fail_at=0.1e-6)
+    early["fail"][early["time"] > 1.1e-6] = 0.0
+    assert coverage.verdict(early, 1.8) is False
+    assert coverage.verdict(record(fail_at=4.9e-6), 1.8) is True
+    assert coverage.verdict(record(fail_at=5.2e-6), 1.8) is False
+
+
+def test_verdict_refuses_unfinished_runs():
     unfinished = record()
     unfinished["done"] = np.zeros_like(unfinished["time"])
     with pytest.raises(coverage.CoverageError):

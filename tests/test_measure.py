@@ -124,10 +124,12 @@ def test_function_error_against_sampled_input(tmp_path):
         until = falls[k + 1] if k + 1 < len(falls) else time[-1] + 1
         held[(time >= fall) & (time < until)] = np.interp(fall, time, signal) + 3e-3
     held = np.nan_to_num(held)
+    common = np.full_like(time, 0.812)
     path = write_table(tmp_path / "function.txt",
-                       {"time": time, "clk": clock, "out": held, "in": signal, "p1e": strobe})
-    figures = post.function(measure.read_table(path, ["time", "clk", "out", "in", "p1e"]))
+                       {"time": time, "clk": clock, "out": held, "in": signal, "p1e": strobe, "cm": common})
+    figures = post.function(measure.read_table(path, post.BENCHES["function"][1]))
     assert figures["error_mv"] == pytest.approx(3.0, abs=0.05)
+    assert figures["cm_error_mv"] == pytest.approx(12.0)
 
 
 def test_cli_fails_on_garbled_input(tmp_path, capsys):
@@ -213,3 +215,74 @@ def test_aperture_fit_keeps_gain_error_and_refuses_a_wrong_edge():
         measure.aperture_fit(time, signal, strobes, late, 5e-9)
     with pytest.raises(measure.MeasurementError):
         measure.aperture_fit(time, signal, strobes, -np.interp(strobes, time, signal), 5e-9)
+
+
+def bist_record(done_cycle=26, pass_level=1.8, margins=(0.02, 0.03, 0.1, 0.12), periods=36):
+    time, clock = clock_record(periods)
+    vdd = np.full_like(time, 1.8)
+    start_time = 333e-9
+    cycle = (time - start_time) / PERIOD
+    running = (cycle > 2) & (cycle < 25)
+    clr = np.where(running & (cycle > 6), 0.0, 1.8)
+    tm = np.where(running, 1.8, 0.0)
+    tmc = np.where(running & (np.floor(cycle) % 2 == 1) & (cycle > 6), 0.0, 1.8)
+    vtcm = np.where(tm > 0.9, np.where(tmc > 0.9, 0.35, 0.55) * 1.8, 0.0)
+    done = np.where(cycle > done_cycle, 1.8, 0.0)
+    columns = {
+        "time": time, "clk": clock, "outp": np.full_like(time, 0.801), "outn": np.full_like(time, 0.799),
+        "done": done, "pass": np.where(cycle > done_cycle, pass_level, 0.0), "fail": np.zeros_like(time),
+        "tm": tm, "tmc": tmc, "clr": clr, "vtcm": vtcm, "vdd": vdd, "start": np.where(time > start_time, 1.8, 0.0),
+    }
+    for name, margin in zip(("difference_high", "difference_low", "common_high", "common_low"), margins):
+        columns[name] = np.full_like(time, -margin)
+    return columns
+
+
+def test_bist_reports_pass_levels_and_margins(tmp_path):
+    path = write_table(tmp_path / "bist.txt", bist_record())
+    figures = post.bist(measure.read_table(path, post.BENCHES["bist"][1]))
+    assert figures["pass"] == 1.0
+    assert figures["cycles"] == pytest.approx(26.0, abs=0.05)
+    assert figures["vtcm_low_ratio"] == pytest.approx(0.35)
+    assert figures["vtcm_high_ratio"] == pytest.approx(0.55)
+    assert figures["difference_peak_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["difference_margin_mv"] == pytest.approx(20.0)
+    assert figures["common_margin_mv"] == pytest.approx(100.0)
+
+
+def test_bist_margin_takes_the_smaller_side_in_both_orders(tmp_path):
+    for margins in ((0.02, 0.03, 0.1, 0.12), (0.03, 0.02, 0.12, 0.1)):
+        path = write_table(tmp_path / "bist.txt", bist_record(margins=margins))
+        figures = post.bist(measure.read_table(path, post.BENCHES["bist"][1]))
+        assert figures["difference_margin_mv"] == pytest.approx(20.0)
+        assert figures["common_margin_mv"] == pytest.approx(100.0)
+
+
+def test_bist_fails_on_late_done_or_low_pass(tmp_path):
+    for record in (bist_record(done_cycle=33), bist_record(pass_level=0.0)):
+        path = write_table(tmp_path / "bist.txt", record)
+        assert post.bist(measure.read_table(path, post.BENCHES["bist"][1]))["pass"] == 0.0
+
+
+def test_bist_refuses_a_record_without_start(tmp_path):
+    record = bist_record()
+    record["start"] = np.zeros_like(record["time"])
+    path = write_table(tmp_path / "bist.txt", record)
+    with pytest.raises(measure.MeasurementError):
+        post.bist(measure.read_table(path, post.BENCHES["bist"][1]))
+
+
+def test_function_reports_an_inverted_hold_as_a_large_error(tmp_path):
+    time, clock = clock_record(22)
+    strobe = np.roll(clock, 2)
+    signal = 0.7 * np.sin(2 * np.pi * 507.8125e3 * time)
+    falls = measure.crossings(time, strobe, 0.9, "fall")
+    held = np.zeros_like(time)
+    for k, fall in enumerate(falls):
+        until = falls[k + 1] if k + 1 < len(falls) else time[-1] + 1
+        held[(time >= fall) & (time < until)] = -np.interp(fall, time, signal)
+    path = write_table(tmp_path / "function.txt", {"time": time, "clk": clock, "out": held, "in": signal,
+                                                   "p1e": strobe, "cm": np.full_like(time, 0.8)})
+    figures = post.function(measure.read_table(path, post.BENCHES["function"][1]))
+    assert figures["error_mv"] > 1000
+    assert "aperture_ns" not in figures
