@@ -27,3 +27,68 @@ Stimulus ratios from whole resistor units
 -----------------------------------------
 
 Whole units of one size cannot give 0.35 and 0.55 VDD together better than 0.45%. The divider now contains a half unit made of two units in parallel and one shortened unit that makes up for the on-resistance of the bypass PMOS. Both levels are within 0.1% of their ratios at every corner.
+
+CMFB loads without headroom at the slow corner
+----------------------------------------------
+
+PMOS diode loads on the CMFB error pair sit at VDD - 1.2 V, 0.42 V at ss, 1.62 V and -20 C, which is below the source of the pair. The pair now has PMOS current-source loads from VBP and drives an NMOS folded mirror through 100 kohm level-shift resistors, so that CMC is a high-impedance output.
+
+Output common mode 33 mV high
+-----------------------------
+
+With diode-connected loads, CMC depended on the VBP source current matching the VBN tail current, and channel-length modulation made them differ by 9%. The common-mode transconductance of about 0.28 mS could not absorb that. The symmetric folded-mirror amplifier integrates the error at its high-impedance output, and the held common mode is now within 1 mV of 4/9 VDD at every corner (core unit bench).
+
+Common-mode phase margin read at the wrong break
+------------------------------------------------
+
+With the Miller capacitors of the CM loop in the CMFB block, a loop break at CMC also cut their local loop and read 30 degrees. The capacitors (0.4 pF with 9 kohm nulling resistors) now sit in the OTA between CMC and each output, and the level-shift resistors are bypassed by 53 fF. The CM margin is 71 to 84 degrees over the corners (core unit bench).
+
+Folding current 8% low
+----------------------
+
+The local PMOS diode of the folding sources runs at 1.29 V of drain voltage against 0.47 V on the sources, so channel-length modulation cut the mirrored current. The width ratio is 13.5 rather than 12.5.
+
+Output ceiling 1.17 V at the typical corner
+-------------------------------------------
+
+The first PMOS cascode gate generator (W = 2 um, L = 4 um) left 0.49 V across the folding sources. At W = 4 um it leaves 0.29 to 0.44 V, and the output reaches 1.29 V before a cascode leaves saturation.
+
+Slow differential settling from a pole-zero doublet
+---------------------------------------------------
+
+A 16 kohm nulling resistor with the 0.4 pF CM Miller capacitor made a doublet that stretched the time to 0.7 mV to 45 to 50 ns. A 9 kohm resistor brought it to 37 to 40 ns and raised the CM gain margin from 14 to 18 dB.
+
+Analyzer comparators that never tripped
+---------------------------------------
+
+A comparator that compared the amplified difference with an amplified threshold never tripped, because about 180 mV saturates a weak-inversion pair. The subtraction now happens in current at the preamplifier, where the difference pair and a replica pair on two ladder taps share split-drain resistor loads.
+
+Analyzer window moved by tail mismatch and gain
+-----------------------------------------------
+
+Comparing the amplifier and replica outputs single-ended let the mismatch of the two tail currents move the window (sigma about 7 mV), and thresholds placed after the amplifier moved by about 35% over the corners with its gain. The split-drain loads make each tail move both loads of a pair alike, and the replica on the taps makes the window a fixed fraction of VDD.
+
+Analyzer too slow for a 30 ns excursion
+---------------------------------------
+
+Comparators with 1.25 uA tails and large PMOS devices missed an 80 mV excursion of 30 ns. The tails are now 5 uA, the PMOS devices have L = 0.35 um, and a MIM capacitor across the lower lift resistor matches the gate load so that the lift divider is flat in frequency.
+
+Analyzer leakage in power-down
+------------------------------
+
+pfet_01v8 at L = 0.15 um leaked 1.7 uA in the analyzer with TM low at ff and 105 C, and an LVT gate on VBP leaked 270 nA from VDD into VBP. Every pfet_01v8 in the analyzer now has L of 0.35 um or more, and its VBP mirror is switched at its source.
+
+Analyzer common-mode window off centre
+--------------------------------------
+
+The drops across the STMO gates and the lift switch moved the centre of the common-mode window by -10 mV at the slow corner. A larger STMO gate, a wider lift switch and a ladder switch scaled to 0.69 of the lift drop put it back. The common-mode preamplifier also had a systematic offset from W = 1 um devices beside W = 2 um ones (narrow-width threshold shift), which equal units removed.
+
+Function error read at the wrong instant
+----------------------------------------
+
+The first function bench took the sampled input at the 50% crossing of P1E and read 6.6 mV of error at the slow corner, almost all of it in quadrature with the input. At 1.62 V and -20 C the NMOS of S2 is already off at VCMI, and its PMOS opens when P1EB passes VCMI less its threshold, 2.9 ns before the P1E crossing. That fixed aperture delay is not an error of the hold. The bench now fits the delay, at most 5 ns either way, with the gain as a second unknown, and reads the worst error at that delay. Held values that do not follow the input are judged at the strobe itself, so a wrong edge or sign still reads as a large error.
+
+Self-test latch undefined before the first clear
+------------------------------------------------
+
+The analyzer latch has no defined state at the operating point, and several fault runs started with FAIL high and stopped at once. The coverage runs count FAIL only while CLR is low after the start request, as the sequencer does.

@@ -1,6 +1,6 @@
 analyzer unit bench: window trip points, 30 ns pulse capture, clear, hold and supply current
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/spice/analyzer.spice
+.include ../../spice/analyzer.spice
 .param vdd=1.8
 .temp 27
 

@@ -1,6 +1,6 @@
 bias unit bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/spice/bias.spice
+.include ../../spice/bias.spice
 .param vdd=1.8
 .csparam vsupply={vdd}
 .temp 27

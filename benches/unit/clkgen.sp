@@ -1,6 +1,6 @@
 clkgen unit bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/spice/clkgen.spice
+.include ../../spice/clkgen.spice
 .param vdd=1.8
 .csparam vsupply={vdd}
 .temp 27

@@ -3,9 +3,9 @@ core loop gains and margins in hold and in sample
 .temp 27
 .param supply=1.8
 .csparam supply={supply}
-.include /work/main/spice/ota.spice
-.include /work/main/spice/cmfb.spice
-.include /work/main/spice/flip.spice
+.include ../../spice/ota.spice
+.include ../../spice/cmfb.spice
+.include ../../spice/flip.spice
 
 * supply, and bias and levels standing for the bias block
 vdd vdd 0 {supply}

@@ -3,7 +3,7 @@ core hold settling and function at full scale
 .temp 27
 .param supply=1.8
 .csparam supply={supply}
-.include /work/main/spice/sh_core.spice
+.include ../../spice/sh_core.spice
 
 * supply, and bias and levels standing for the bias block
 vdd vdd 0 {supply}

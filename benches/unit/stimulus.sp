@@ -1,6 +1,6 @@
 stimulus unit bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/spice/stimulus.spice
+.include ../../spice/stimulus.spice
 .param vdd=1.8
 .csparam vsupply={vdd}
 .temp 27
