@@ -18,7 +18,7 @@ hohold is a fully differential flip-around sample-and-hold macro for SKY130, the
 
 ## Results
 
-All figures come from one `signoff run signoff/hohold.toml` on the schematic netlists, which ended SIGNOFF OPEN (run of 2026-12-23 on 8 cores, 37 minutes, with the coverage runs still at the bench's full accuracy). No block is drawn yet, so no figure comes from an extracted layout, and the real-number model is not built yet. Each figure is the worst over the corners that its row names: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low), or over the fixed mismatch seeds at tt.
+All figures come from one `.ci/run` on a clean clone with an empty HOME, whose `signoff run signoff/hohold.toml` on the schematic netlists ended SIGNOFF OPEN (run of 2026-12-23 on 8 cores, 24.7 minutes for the whole of CI). No block is drawn yet, so no figure comes from an extracted layout, and the real-number model is not built yet. Each figure is the worst over the corners that its row names: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low), or over the fixed mismatch seeds at tt.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
