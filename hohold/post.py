@@ -157,6 +157,8 @@ def bist(table):
     figures["common_peak_mv"] = 1e3 * float(np.max(np.abs(common)))
 
     # least margin at the inputs of each pair of window comparators
+    # The safe side is the one that the comparator inputs hold most of the time, so the
+    # margin means something only on a run that passes.
     for window in ("difference", "common"):
         margins = []
         for side in ("high", "low"):
