@@ -1,16 +1,13 @@
 hohold stability bench
 
-* the loop is broken between the core's blocks, so they are included one by one
-.include spice/ota.spice
-.include spice/cmfb.spice
-.include spice/flip.spice
-
 * supply, reference current and levels from the bias block
 vsupply vdd 0 {vdd}
 iref 0 iref 10u
 rref iref 0 10meg
 vpd pd 0 0
 xbias vdd 0 iref pd vbn vbp vocm vcmi vocml bias
+vcm vcm_source 0 0.8
+rvcm vcm_source vcm 1k
 
 * switch phases, hold state to start with
 vp1n p1n 0 0
@@ -31,20 +28,21 @@ rinp inp_in inp 200
 rinn inn_in inn 200
 vtcm vtcm 0 0
 
-* core split at the OTA outputs; xp is the top plate of the INP capacitor
-xota vdd 0 xn xp oa_p oa_n cmc vbn vbp ota
-xcmfb vdd 0 outp outn vocml cmc vbn vbp pd cmfb
-xflip vdd 0 inp inn vtcm vcmi xp xn outp outn p1n p1nb p1t p1tb p1 p1b p1e p1eb p2 p2b flip
-cw_outp outp 0 40f
-cw_outn outn 0 40f
+* core opened at its loop-break ports; xp is the top plate of the INP capacitor
+xcore vdd 0 inp inn vtcm outp outn oa_p oa_n cmo cmc vcmi vcm vbn vbp pd p1n p1nb p1t p1tb p1 p1b p1e p1eb p2 p2b sh_core
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+* top-level wiring of the outputs and the analyzer's switches
+cw_outp outp 0 20f
+cw_outn outn 0 20f
 
 * loop probes (Tian), driven side first
 vprobep oa_p outp dc 0 ac 0
 iprobep 0 oa_p dc 0 ac 0
 vproben oa_n outn dc 0 ac 0
 iproben 0 oa_n dc 0 ac 0
+vprobec cmo cmc dc 0 ac 0
+iprobec 0 cmo dc 0 ac 0
 
 .control
 set num_threads=1
@@ -59,7 +57,7 @@ alter iprobep acmag = 1
 alter iproben acmag = -1
 ac dec 20 1k 2g
 
-* common-mode loop in hold
+* common-mode loop in hold, at the OTA outputs
 alter iprobep acmag = 0
 alter iproben acmag = 0
 alter vprobep acmag = 1
@@ -71,6 +69,16 @@ alter iprobep acmag = 1
 alter iproben acmag = 1
 ac dec 20 1k 2g
 
+* common-mode loop in hold, at the CMFB output
+alter iprobep acmag = 0
+alter iproben acmag = 0
+alter vprobec acmag = 1
+ac dec 20 1k 2g
+alter vprobec acmag = 0
+alter iprobec acmag = 1
+ac dec 20 1k 2g
+alter iprobec acmag = 0
+
 * common-mode loop in sample
 alter vp2 dc = 0
 alter vp2b dc = {vdd}
@@ -80,8 +88,6 @@ alter vp1n dc = {vdd}
 alter vp1nb dc = 0
 alter vp1e dc = {vdd}
 alter vp1eb dc = 0
-alter iprobep acmag = 0
-alter iproben acmag = 0
 alter vprobep acmag = 1
 alter vproben acmag = 1
 ac dec 20 1k 2g
@@ -89,6 +95,13 @@ alter vprobep acmag = 0
 alter vproben acmag = 0
 alter iprobep acmag = 1
 alter iproben acmag = 1
+ac dec 20 1k 2g
+alter iprobep acmag = 0
+alter iproben acmag = 0
+alter vprobec acmag = 1
+ac dec 20 1k 2g
+alter vprobec acmag = 0
+alter iprobec acmag = 1
 ac dec 20 1k 2g
 
 * return ratios from the half-circuit quantities
@@ -102,19 +115,25 @@ let chv_i = (ac3.i(vprobep) + ac3.i(vproben)) / 2
 let chi_x = (ac4.v(oa_p) + ac4.v(oa_n)) / 2
 let chi_i = (ac4.i(vprobep) + ac4.i(vproben)) / 2
 let cmh = -1 / (1 - 1 / (2 * (chv_i * chi_x - chv_x * chi_i) + chv_x + chi_i))
-let csv_x = (ac5.v(oa_p) + ac5.v(oa_n)) / 2
-let csv_i = (ac5.i(vprobep) + ac5.i(vproben)) / 2
-let csi_x = (v(oa_p) + v(oa_n)) / 2
-let csi_i = (i(vprobep) + i(vproben)) / 2
+let cmh_break = -1 / (1 - 1 / (2 * (ac5.i(vprobec) * ac6.v(cmo) - ac5.v(cmo) * ac6.i(vprobec)) + ac5.v(cmo) + ac6.i(vprobec)))
+let csv_x = (ac7.v(oa_p) + ac7.v(oa_n)) / 2
+let csv_i = (ac7.i(vprobep) + ac7.i(vproben)) / 2
+let csi_x = (ac8.v(oa_p) + ac8.v(oa_n)) / 2
+let csi_i = (ac8.i(vprobep) + ac8.i(vproben)) / 2
 let cms = -1 / (1 - 1 / (2 * (csv_i * csi_x - csv_x * csi_i) + csv_x + csi_i))
+let cms_break = -1 / (1 - 1 / (2 * (ac9.i(vprobec) * v(cmo) - ac9.v(cmo) * i(vprobec)) + ac9.v(cmo) + i(vprobec)))
 let dm_re = real(dm)
 let dm_im = imag(dm)
 let cmh_re = real(cmh)
 let cmh_im = imag(cmh)
 let cms_re = real(cms)
 let cms_im = imag(cms)
+let cmhb_re = real(cmh_break)
+let cmhb_im = imag(cmh_break)
+let cmsb_re = real(cms_break)
+let cmsb_im = imag(cms_break)
 set wr_singlescale
 set wr_vecnames
-wrdata stability.txt dm_re dm_im cmh_re cmh_im cms_re cms_im
+wrdata stability.txt dm_re dm_im cmh_re cmh_im cms_re cms_im cmhb_re cmhb_im cmsb_re cmsb_im
 .endc
 .end

@@ -105,15 +105,17 @@ def stability(table):
     frequency = table["frequency"]
     figures = {}
     margins = {}
-    for name in ("dm", "cmh", "cms"):
+    for name in ("dm", "cmh", "cms", "cmhb", "cmsb"):
         loop = table[f"{name}_re"] + 1j * table[f"{name}_im"]
         margins[name], crossover = measure.phase_margin(frequency, loop)
         figures[f"{name}_gain_db"] = 20.0 * np.log10(abs(loop[0]))
         figures[f"{name}_crossover_mhz"] = crossover / 1e6
     figures["dm_pm_deg"] = margins["dm"]
-    figures["cm_pm_deg"] = min(margins["cmh"], margins["cms"])
+    figures["cm_pm_deg"] = min(margins["cmh"], margins["cms"], margins["cmhb"], margins["cmsb"])
     figures["cm_hold_pm_deg"] = margins["cmh"]
     figures["cm_sample_pm_deg"] = margins["cms"]
+    figures["cm_hold_break_pm_deg"] = margins["cmhb"]
+    figures["cm_sample_break_pm_deg"] = margins["cmsb"]
     return figures
 
 
@@ -179,7 +181,8 @@ BENCHES = {
     "standby": (standby, ["time", "isupply"]),
     "bist": (bist, ["time", "clk", "outp", "outn", "done", "pass", "fail", "tm", "tmc", "clr", "vtcm", "vdd", "start",
                        "difference_high", "difference_low", "common_high", "common_low"]),
-    "stability": (stability, ["frequency", "dm_re", "dm_im", "cmh_re", "cmh_im", "cms_re", "cms_im"]),
+    "stability": (stability, ["frequency", "dm_re", "dm_im", "cmh_re", "cmh_im", "cms_re", "cms_im",
+                              "cmhb_re", "cmhb_im", "cmsb_re", "cmsb_im"]),
 }
 
 

@@ -1,4 +1,4 @@
-.subckt hohold VDD VSS INP INN OUTP OUTN IREF CLK PD TM TMC CLR FAIL
+.subckt hohold VDD VSS INP INN OUTP OUTN VCM IREF CLK PD TM TMC CLR FAIL
 
 * bias and reference levels
 xbias VDD VSS IREF PD VBN VBP VOCM VCMI VOCML bias
@@ -21,7 +21,8 @@ cw_p2 P2 VSS 15f
 cw_p2b P2B VSS 15f
 
 * sample-and-hold core
-xcore VDD VSS INP INN VTCM OUTP OUTN VCMI VOCML VBN VBP PD P1N P1NB P1T P1TB P1 P1B P1E P1EB P2 P2B sh_core
+* the loop-break ports are tied here
+xcore VDD VSS INP INN VTCM OUTP OUTN OUTP OUTN CMC CMC VCMI VCM VBN VBP PD P1N P1NB P1T P1TB P1 P1B P1E P1EB P2 P2B sh_core
 cw_outp OUTP VSS 20f
 cw_outn OUTN VSS 20f
 

@@ -174,13 +174,16 @@ def test_phase_margin_refuses_positive_feedback_and_no_crossover():
         measure.phase_margin(frequency[:50], two_pole_loop(frequency[:50], 1000.0, 1e4, 10e6))
 
 
-def test_stability_takes_the_worse_common_mode_margin(tmp_path):
+def test_stability_takes_the_worst_common_mode_margin(tmp_path):
     frequency = np.logspace(3, 10, 2000)
     weak = two_pole_loop(frequency, 1000.0, 1e4, 3e6)
     strong = two_pole_loop(frequency, 1000.0, 1e4, 30e6)
-    for hold, sample in ((weak, strong), (strong, weak)):
+    cases = [(weak, strong, strong, strong), (strong, weak, strong, strong),
+             (strong, strong, weak, strong), (strong, strong, strong, weak)]
+    for hold, sample, hold_break, sample_break in cases:
         columns = {"frequency": frequency}
-        for name, loop in (("dm", strong), ("cmh", hold), ("cms", sample)):
+        loops = (("dm", strong), ("cmh", hold), ("cms", sample), ("cmhb", hold_break), ("cmsb", sample_break))
+        for name, loop in loops:
             columns[f"{name}_re"] = loop.real
             columns[f"{name}_im"] = loop.imag
         path = write_table(tmp_path / "stability.txt", columns)
