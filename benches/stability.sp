@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 iref 0 iref 10u
 rref iref 0 10meg
 vpd pd 0 0
-xbias vdd 0 iref pd vbn vbp vocm vcmi vocml bias
+xbias vdd 0 iref pd vbn vbp vcmi bias
 vcm vcm_source 0 0.8
 rvcm vcm_source vcm 1k
 

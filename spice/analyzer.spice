@@ -1,4 +1,4 @@
-.subckt analyzer VDD VSS OUTP OUTN TM CLR VBN VBP FAIL
+.subckt analyzer VDD VSS OUTP OUTN VCM TM CLR VBN VBP FAIL
 
 * test mode buffers
 xtmb VDD VSS TM TMB analyzer_inverter
@@ -43,21 +43,36 @@ cw_lp LP VSS 10f
 cw_ln LN VSS 10f
 cw_lt LT VSS 10f
 
+* VCM lifted by a copy of the input lift, the centre of the common-mode window
+* Three units a leg keep the VCM pin current near 1.8 uA at 1.98 V, since this lift carries DC only.
+* Its switches are a third of the STMO and lift switches, so that their drops match at a third of the current.
+xmvcn VCM TMI VP VSS sky130_fd_pr__nfet_01v8_lvt w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+xmvcp VCM TMB VP VDD sky130_fd_pr__pfet_01v8_lvt w=2.67 l=0.35 ad=0.7743 as=0.7743 pd=5.92 ps=5.92
+xrv1 VP V1 VSS sky130_fd_pr__res_high_po w=1.41 l=519.85
+xrv2 V1 V2 VSS sky130_fd_pr__res_high_po w=1.41 l=519.85
+xrv3 V2 LV VSS sky130_fd_pr__res_high_po w=1.41 l=519.85
+xrv4 LV V4 VSS sky130_fd_pr__res_high_po w=1.41 l=519.85
+xrv5 V4 V5 VSS sky130_fd_pr__res_high_po w=1.41 l=519.85
+xrv6 V5 VT VSS sky130_fd_pr__res_high_po w=1.41 l=519.85
+xmvlift VT TMB VDD VDD sky130_fd_pr__pfet_01v8 w=6.67 l=0.35 ad=1.9343 as=1.9343 pd=13.92 ps=13.92
+cw_vp VP VSS 5f
+cw_lv LV VSS 10f
+cw_vt VT VSS 5f
+
 * threshold ladder
-* Taps are VCH 165/216, RH 156/216 + 1/126, RM 156/216 and VCL 147/216 of VDD.
+* Taps are VCH 165/216, RH 156/216 + 1/126 and RM 156/216 of VDD.
+* RH - RM sets the difference window and VCH - RM the common-mode window.
 * The top switch is sized to drop 0.69 times the lift switch drop, which keeps the
 * taps aligned with the lifted outputs.
 xmladder LDT TMB VDD VDD sky130_fd_pr__pfet_01v8 w=7.3 l=0.35 ad=2.117 as=2.117 pd=15.18 ps=15.18
-xrl1 LDT VCH VSS sky130_fd_pr__res_high_po w=0.69 l=432.02
-xrl2 VCH RH VSS sky130_fd_pr__res_high_po w=0.69 l=60.76
+xrl1 LDT VCH VSS sky130_fd_pr__res_high_po w=0.69 l=436.02
+xrl2 VCH RH VSS sky130_fd_pr__res_high_po w=0.69 l=56.76
 xrl3 RH RM VSS sky130_fd_pr__res_high_po w=0.69 l=13.44
-xrl4 RM VCL VSS sky130_fd_pr__res_high_po w=0.69 l=75.32
-xrl5 VCL VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1247.34
+xrl4 RM VSS VSS sky130_fd_pr__res_high_po w=0.69 l=1322.66
 cw_ldt LDT VSS 5f
 cw_vch VCH VSS 10f
 cw_rh RH VSS 10f
 cw_rm RM VSS 10f
-cw_vcl VCL VSS 10f
 
 * difference amplifier with its replica on RH and RM
 * Each device is split in two drains, one into each load pair, so that the
@@ -85,23 +100,33 @@ cw_yh YH VSS 5f
 cw_xl XL VSS 5f
 cw_yl YL VSS 5f
 
-* common-mode preamplifiers
-xmh1 CHN LP SH VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 20, LP and LN halves average
-xmh2 CHN LN SH VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmh3 CHP VCH SH VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmh4 CHP VCH SH VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmht SH NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2.5 uA tail
+* common-mode preamplifier with its replica on VCH and RM
+* Split drains as in the difference amplifier. The two pairs are alike, so the
+* window is the VCH to RM step, VDD/24 at the lifted level, whatever their gain.
+xmch1 CHN LP SC VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 20, LP and LN halves average
+xmch2 CHN LN SC VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcl1 CLN LP SC VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcl2 CLN LN SC VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmvh1 CHP LV SC VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmvh2 CHP LV SC VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmvl1 CLP LV SC VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmvl2 CLP LV SC VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmct SC NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2.5 uA tail
+xmrh1 CHP VCH SR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrh2 CHP VCH SR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrh3 CLN VCH SR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrh4 CLN VCH SR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrl1 CHN RM SR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrl2 CHN RM SR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrl3 CLP RM SR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrl4 CLP RM SR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrt SR NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrhx VDD CHN VSS sky130_fd_pr__res_high_po w=0.35 l=497.57
 xrhy VDD CHP VSS sky130_fd_pr__res_high_po w=0.35 l=497.57
-xml1 CLN LP SL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 20
-xml2 CLN LN SL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml3 CLP VCL SL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xml4 CLP VCL SL VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmlt SL NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrlx VDD CLN VSS sky130_fd_pr__res_high_po w=0.35 l=497.57
 xrly VDD CLP VSS sky130_fd_pr__res_high_po w=0.35 l=497.57
-cw_sh SH VSS 5f
-cw_sl SL VSS 5f
+cw_sc SC VSS 5f
+cw_sr SR VSS 5f
 cw_chp CHP VSS 10f
 cw_chn CHN VSS 10f
 cw_clp CLP VSS 10f

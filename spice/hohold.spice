@@ -1,11 +1,12 @@
 .subckt hohold VDD VSS INP INN OUTP OUTN VCM IREF CLK PD TM TMC CLR FAIL
 
 * bias and reference levels
-xbias VDD VSS IREF PD VBN VBP VOCM VCMI VOCML bias
+xbias VDD VSS IREF PD VBN VBP VCMI bias
 cw_vbn VBN VSS 20f
 cw_vbp VBP VSS 20f
 cw_vcmi VCMI VSS 30f
-cw_vocml VOCML VSS 30f
+* VCM runs from its pin to the core and the analyzer
+cw_vcm VCM VSS 30f
 
 * clock phases
 xclock VDD VSS CLK PD TM P1N P1NB P1T P1TB P1 P1B P1E P1EB P2 P2B clkgen
@@ -29,6 +30,6 @@ cw_outn OUTN VSS 20f
 * self-test stimulus and analyzer
 xstimulus VDD VSS TM TMC VTCM stimulus
 cw_vtcm VTCM VSS 20f
-xanalyzer VDD VSS OUTP OUTN TM CLR VBN VBP FAIL analyzer
+xanalyzer VDD VSS OUTP OUTN VCM TM CLR VBN VBP FAIL analyzer
 
 .ends hohold
