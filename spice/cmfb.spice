@@ -16,7 +16,8 @@ xcsn S OUTN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xrl1 S L1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrl2 L1 L2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 * open in power-down
-xlift L2 PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* l=0.35, because at l=0.15 the copy below leaks about 25 nA/um into VCM at ff and 105 C
+xlift L2 PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VCM lifted by a copy of the sense and lift, so that R = (VCM + VDD)/2
 * The copy keeps the sense capacitors as well, so supply ripple reaches S and R alike.
@@ -32,7 +33,7 @@ xrrn4 RN3 R VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xcrn R VCM sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xrrl1 R RL1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
 xrrl2 RL1 RL2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
-xrlift RL2 PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrlift RL2 PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * error amplifier at the lifted VCM
 * one bias unit (10 uA)
