@@ -29,7 +29,7 @@ xbuffer_clr clr_logic 0 0 vdd vdd clr_in sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(xbench.clk) v(outp) v(outn) v(done) v(pass) v(fail) v(xbench.tm) v(xbench.tmc) v(xbench.clr) v(xbench.xdut.vtcm) v(vdd) v(start)
+save v(xbench.clk) v(outp) v(outn) v(xbench.vcm) v.xbench.vcm#branch v(done) v(pass) v(fail) v(xbench.tm) v(xbench.tmc) v(xbench.clr) v(xbench.xdut.vtcm) v(vdd) v(start)
 save v(xbench.xdut.xanalyzer.xh) v(xbench.xdut.xanalyzer.yh) v(xbench.xdut.xanalyzer.xl) v(xbench.xdut.xanalyzer.yl)
 save v(xbench.xdut.xanalyzer.chp) v(xbench.xdut.xanalyzer.chn) v(xbench.xdut.xanalyzer.clp) v(xbench.xdut.xanalyzer.cln)
 tran 0.1n 7u 0 0.5n
@@ -45,12 +45,14 @@ let clr = v(xbench.clr)
 let vtcm = v(xbench.xdut.vtcm)
 let vdd = v(vdd)
 let start = v(start)
+let vcm = v(xbench.vcm)
+let ivcm = i(v.xbench.vcm)
 let difference_high = v(xbench.xdut.xanalyzer.yh) - v(xbench.xdut.xanalyzer.xh)
 let difference_low = v(xbench.xdut.xanalyzer.yl) - v(xbench.xdut.xanalyzer.xl)
 let common_high = v(xbench.xdut.xanalyzer.chp) - v(xbench.xdut.xanalyzer.chn)
 let common_low = v(xbench.xdut.xanalyzer.cln) - v(xbench.xdut.xanalyzer.clp)
 set wr_singlescale
 set wr_vecnames
-wrdata bist.txt clk outp outn done pass fail tm tmc clr vtcm vdd start difference_high difference_low common_high common_low
+wrdata bist.txt clk outp outn vcm ivcm done pass fail tm tmc clr vtcm vdd start difference_high difference_low common_high common_low
 .endc
 .end

@@ -15,11 +15,13 @@ xbench vdd_in inp_in inn_in clk_in pd_in tm_in tmc_in clr_in vdd outp outn fail 
 
 .control
 set num_threads=1
-save i(vsupply)
+save i(vsupply) v.xbench.vcm#branch
 tran 0.1n 3.05u 0 0.5n
 let isupply = -i(vsupply)
+* current from the VCM pin into the reference
+let ivcm = i(v.xbench.vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata power.txt isupply
+wrdata power.txt isupply ivcm
 .endc
 .end

@@ -93,12 +93,14 @@ def wake(table):
 
 def power(table):
     time = table["time"]
-    return {"iactive_ma": 1e3 * measure.mean_over(time, table["isupply"], 1e-6, 3e-6)}
+    return {"iactive_ma": 1e3 * measure.mean_over(time, table["isupply"], 1e-6, 3e-6),
+            "ivcm_ua": 1e6 * measure.mean_over(time, table["ivcm"], 1e-6, 3e-6)}
 
 
 def standby(table):
     time = table["time"]
-    return {"istandby_ua": 1e6 * measure.mean_over(time, table["isupply"], 0.5e-6, 1e-6)}
+    return {"istandby_ua": 1e6 * measure.mean_over(time, table["isupply"], 0.5e-6, 1e-6),
+            "ivcm_na": 1e9 * measure.mean_over(time, table["ivcm"], 0.5e-6, 1e-6)}
 
 
 def stability(table):
@@ -154,9 +156,11 @@ def bist(table):
     if not np.any(watched):
         raise measure.MeasurementError("the analyzer never watched the outputs")
     difference = table["outp"][watched] - table["outn"][watched]
-    common = 0.5 * (table["outp"][watched] + table["outn"][watched]) - 4.0 / 9.0 * table["vdd"][watched]
+    common = 0.5 * (table["outp"][watched] + table["outn"][watched]) - table["vcm"][watched]
     figures["difference_peak_mv"] = 1e3 * float(np.max(np.abs(difference)))
     figures["common_peak_mv"] = 1e3 * float(np.max(np.abs(common)))
+    span = time[watched]
+    figures["ivcm_ua"] = 1e6 * measure.mean_over(time, table["ivcm"], span[0], span[-1])
 
     # least margin at the inputs of each pair of window comparators
     # The safe side is the one that the comparator inputs hold most of the time, so the
@@ -177,9 +181,9 @@ BENCHES = {
     "psrr": (psrr, ["time", "clk", "out", "vdd"]),
     "offset": (offset, ["time", "clk", "out"]),
     "wake": (wake, ["time", "clk", "out", "pd"]),
-    "power": (power, ["time", "isupply"]),
-    "standby": (standby, ["time", "isupply"]),
-    "bist": (bist, ["time", "clk", "outp", "outn", "done", "pass", "fail", "tm", "tmc", "clr", "vtcm", "vdd", "start",
+    "power": (power, ["time", "isupply", "ivcm"]),
+    "standby": (standby, ["time", "isupply", "ivcm"]),
+    "bist": (bist, ["time", "clk", "outp", "outn", "vcm", "ivcm", "done", "pass", "fail", "tm", "tmc", "clr", "vtcm", "vdd", "start",
                        "difference_high", "difference_low", "common_high", "common_low"]),
     "stability": (stability, ["frequency", "dm_re", "dm_im", "cmh_re", "cmh_im", "cms_re", "cms_im",
                               "cmhb_re", "cmhb_im", "cmsb_re", "cmsb_im"]),

@@ -220,7 +220,7 @@ def test_aperture_fit_keeps_gain_error_and_refuses_a_wrong_edge():
         measure.aperture_fit(time, signal, strobes, -np.interp(strobes, time, signal), 5e-9)
 
 
-def bist_record(done_cycle=26, pass_level=1.8, margins=(0.02, 0.03, 0.1, 0.12), periods=36):
+def bist_record(done_cycle=26, pass_level=1.8, margins=(0.02, 0.03, 0.1, 0.12), periods=36, vcm=0.8):
     time, clock = clock_record(periods)
     vdd = np.full_like(time, 1.8)
     start_time = 333e-9
@@ -233,6 +233,7 @@ def bist_record(done_cycle=26, pass_level=1.8, margins=(0.02, 0.03, 0.1, 0.12), 
     done = np.where(cycle > done_cycle, 1.8, 0.0)
     columns = {
         "time": time, "clk": clock, "outp": np.full_like(time, 0.801), "outn": np.full_like(time, 0.799),
+        "vcm": np.full_like(time, vcm), "ivcm": np.where(tm > 0.9, 3e-6, 1e-6),
         "done": done, "pass": np.where(cycle > done_cycle, pass_level, 0.0), "fail": np.zeros_like(time),
         "tm": tm, "tmc": tmc, "clr": clr, "vtcm": vtcm, "vdd": vdd, "start": np.where(time > start_time, 1.8, 0.0),
     }
@@ -251,6 +252,40 @@ def test_bist_reports_pass_levels_and_margins(tmp_path):
     assert figures["difference_peak_mv"] == pytest.approx(2.0, abs=1e-6)
     assert figures["difference_margin_mv"] == pytest.approx(20.0)
     assert figures["common_margin_mv"] == pytest.approx(100.0)
+    assert figures["common_peak_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["ivcm_ua"] == pytest.approx(3.0)
+
+
+def test_bist_common_peak_is_read_against_the_vcm_pin(tmp_path):
+    # 4/9 of 1.8 V is 0.8 V too, so only a VCM away from 0.8 V tells the two apart
+    for vcm, expected in ((0.78, 20.0), (0.83, 30.0)):
+        path = write_table(tmp_path / "bist.txt", bist_record(vcm=vcm))
+        figures = post.bist(measure.read_table(path, post.BENCHES["bist"][1]))
+        assert figures["common_peak_mv"] == pytest.approx(expected)
+
+
+def test_bist_refuses_a_record_without_vcm(tmp_path):
+    record = bist_record()
+    del record["vcm"]
+    path = write_table(tmp_path / "bist.txt", record)
+    with pytest.raises(measure.MeasurementError):
+        measure.read_table(path, post.BENCHES["bist"][1])
+
+
+def test_power_and_standby_print_the_vcm_pin_current(tmp_path):
+    time = np.arange(0.0, 3.05e-6, STEP)
+    supply = np.where(time > 1e-6, 0.5e-3, 2e-3)
+    pin = np.where(time > 1e-6, 2.5e-6, -1e-6)
+    path = write_table(tmp_path / "power.txt", {"time": time, "isupply": supply, "ivcm": pin})
+    figures = post.power(measure.read_table(path, post.BENCHES["power"][1]))
+    assert figures["iactive_ma"] == pytest.approx(0.5)
+    assert figures["ivcm_ua"] == pytest.approx(2.5)
+    standby = np.where(time > 0.5e-6, 0.2e-6, 1e-3)
+    leak = np.where(time > 0.5e-6, -3e-9, 1e-6)
+    path = write_table(tmp_path / "standby.txt", {"time": time, "isupply": standby, "ivcm": leak})
+    figures = post.standby(measure.read_table(path, post.BENCHES["standby"][1]))
+    assert figures["istandby_ua"] == pytest.approx(0.2)
+    assert figures["ivcm_na"] == pytest.approx(-3.0)
 
 
 def test_bist_margin_takes_the_smaller_side_in_both_orders(tmp_path):
