@@ -1,12 +1,12 @@
 Design notes
 ============
 
-Each note records a failure met while building a block, with its cause and the fix now in the circuit. Figures come from the unit benches of the block named, on the schematic.
+Each note records a failure met while building a block, with its cause and the fix now in the circuit. Figures come from the unit benches of the block named, or from the sign-off bench named, on the schematic.
 
 VCMI sag under the sampling load
 --------------------------------
 
-Each sample phase S2 recharges both top plates, about 1.1 pF each, from their hold level VCMI + VOCM - 0.9 V back to VCMI. That is about 2 uA of pulsed average current at 1.62 V. A ladder tap of 30 kohm or more, as the plan first drew it, sags by tens of millivolts and takes the OTA input in hold toward the floor of the input pair. VCMI now has its own divider of about 2 kohm Thevenin with a 20 pF MOS capacitor, which costs about 170 uA at the typical corner. The sag is 1.3 mV at the typical corner and 3.3 mV at slow (bias unit bench). Because a 200 kHz filter at 2 kohm would need about 400 pF, the VCMI tap is filtered near 4 MHz only. Supply ripple that reaches VCMI is common to both top plates and is rejected by the differential hold.
+Each sample phase S2 recharges both top plates, about 1.1 pF each, from their hold level VCMI + VCM - 0.9 V back to VCMI. That is about 2 uA of pulsed average current at 1.62 V. A ladder tap of 30 kohm or more, as the plan first drew it, sags by tens of millivolts and takes the OTA input in hold toward the floor of the input pair. VCMI now has its own divider of about 2 kohm Thevenin with a 20 pF MOS capacitor, which costs about 170 uA at the typical corner. The sag is 1.3 mV at the typical corner and 3.3 mV at slow (bias unit bench). Because a 200 kHz filter at 2 kohm would need about 400 pF, the VCMI tap is filtered near 4 MHz only. Supply ripple that reaches VCMI is common to both top plates and is rejected by the differential hold.
 
 Power-down leakage of short PMOS devices
 ----------------------------------------
@@ -17,11 +17,6 @@ Reference dividers opened at the wrong end
 ------------------------------------------
 
 The first bias cut opened its dividers at the foot in power-down, so VCMI rested at VDD and fed the leakage of the LVT S2 switches, 387 nA at the fast corner. The dividers are now opened at the top, every tap rests at VSS, and the bias block draws 2.3 nA in power-down at the fast corner.
-
-Fast start too short for the filter capacitors
-----------------------------------------------
-
-With 3 pF tap capacitors and a 0.76 us fast-start pulse, the 44 kohm ladder could not charge the taps within the pulse, and VOCM was 0.26% short 3 us after power-down release. The taps now use 1.5 pF behind 440 kohm (still near 200 kHz) and a pulse of about 1.1 us, which leaves every tap within 0.005%.
 
 Stimulus ratios from whole resistor units
 -----------------------------------------
@@ -36,7 +31,7 @@ PMOS diode loads on the CMFB error pair sit at VDD - 1.2 V, 0.42 V at ss, 1.62 V
 Output common mode 33 mV high
 -----------------------------
 
-With diode-connected loads, CMC depended on the VBP source current matching the VBN tail current, and channel-length modulation made them differ by 9%. The common-mode transconductance of about 0.28 mS could not absorb that. The symmetric folded-mirror amplifier integrates the error at its high-impedance output, and the held common mode is now within 1 mV of 4/9 VDD at every corner (core unit bench).
+With diode-connected loads, CMC depended on the VBP source current matching the VBN tail current, and channel-length modulation made them differ by 9%. The common-mode transconductance of about 0.28 mS could not absorb that. The symmetric folded-mirror amplifier integrates the error at its high-impedance output, and the held common mode was within 1 mV of 4/9 VDD at every corner (core unit bench). With the VCM input it is within 1.34 mV of 0.8 V (function bench, every corner).
 
 Common-mode phase margin read at the wrong break
 ------------------------------------------------
@@ -81,7 +76,7 @@ pfet_01v8 at L = 0.15 um leaked 1.7 uA in the analyzer with TM low at ff and 105
 Analyzer common-mode window off centre
 --------------------------------------
 
-The drops across the STMO gates and the lift switch moved the centre of the common-mode window by -10 mV at the slow corner. A larger STMO gate, a wider lift switch and a ladder switch scaled to 0.69 of the lift drop put it back. The common-mode preamplifier also had a systematic offset from W = 1 um devices beside W = 2 um ones (narrow-width threshold shift), which equal units removed.
+The drops across the STMO gates and the lift switch moved the centre of the common-mode window by -10 mV at the slow corner. A larger STMO gate, a wider lift switch and a ladder switch scaled to 0.69 of the lift drop put it back. The common-mode preamplifier also had a systematic offset from W = 1 um devices beside W = 2 um ones (narrow-width threshold shift), which equal units removed. The centre now comes from VCM lifted through a gate and a lift switch a third the size of the STMO gate and the output lift switch, carrying a third of the current, so that their drops match those of the output path.
 
 Function error read at the wrong instant
 ----------------------------------------
@@ -92,3 +87,18 @@ Self-test latch undefined before the first clear
 ------------------------------------------------
 
 The analyzer latch has no defined state at the operating point, and several fault runs started with FAIL high and stopped at once. The coverage runs count FAIL only while CLR is low after the start request, as the sequencer does.
+
+VCM leakage through the CMFB lift switches
+------------------------------------------
+
+The lift switches of the CMFB were pfet_01v8 at W = 4 um and L = 0.15 um. The copy that lifts VCM passes the leakage of its switch into the VCM pin in power-down, and at ff and 105 C a pfet_01v8 at L = 0.15 um with 1.18 V across it leaks about 25 nA/um (single-device run), about 100 nA against the 10 nA that the pin may carry. At L = 0.35 um the same device leaks about 4 pA/um. Both lift switches now have L = 0.35 um, so that the two lifts stay alike. The standby bench now reads 0.014 nA at the VCM pin at the fast corner. Together with the removal of the 4/9 VDD ladder and its rail switch, this brought the standby current there from 0.29 uA to 26 nA.
+
+PMOS cascode in triode at 1.62 V and 105 C
+------------------------------------------
+
+With the output common mode at 0.8 V the top of the swing is 1.15 V at every supply. At ff, 1.62 V and 105 C the cascode gate diode (W = 4 um, L = 4 um) left 0.38 V across the folding source and 0.09 V across the cascode, against a saturation voltage of 0.18 V, and THD read -65.9 dBc (thd bench, fast corner at 1.62 V). A fixed gate level cannot help, because the folding source alone then needs 0.26 V. The folding sources are now W = 216 um (their diode W = 16 um, keeping the 13.5 ratio), the cascodes W = 90 um, and the gate diode W = 9 um. In the stretched hold of the settle deck at that case the folding source keeps 0.29 V against 0.19 V and the cascode 0.18 V against 0.14 V. THD is -79.5 dBc there and -78.4 dBc at the typical corner at 1.62 V. The NMOS side keeps 0.21 V on the cascode and 0.24 V on the sink at the foot of the swing (0.45 V), against saturation voltages of 0.13 and 0.18 V.
+
+Common-mode window wider than VDD/12
+------------------------------------
+
+The common-mode window is now centred on VCM lifted by a copy of the output lift, and its half-width comes from a replica pair on the VCH and RM taps, subtracted in current at split-drain resistor loads as in the difference window. With a tap step of exactly VDD/24 the trip points were 163 mV at the typical corner against 150 mV. At the trip both pairs are steered by 75 mV, where their gain is about a third of its small-signal value, so the comparator hysteresis refers back to the preamplifier input about three times larger. The step is now 70.2 units of 1828.88, which puts the trip points at +151 and -150 mV at the typical corner, +138 and -129 mV at slow and +168 and -166 mV at fast. These figures come from the analyzer unit bench with the VCM port added and the outputs driven about 0.8 V, run outside the repository, because that bench still has the old port list.

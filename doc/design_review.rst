@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of hohold was reviewed before design work by reviewers who had no part in it and had only the specification and the plan. They worked concrete cases through it by hand and reported the faults below, each with its failing case. The plan was fixed before the circuits were drawn. Later findings against the plan are added to the same table with the case that shows them.
+The plan of hohold was reviewed before design work by reviewers who had no part in it and had only the specification and the plan. They worked concrete cases through it by hand and reported the faults below, each with its failing case. The plan was fixed before the circuits were drawn. Later findings against the plan are added to the same table with the case that shows them. When the output common mode moved from 4/9 VDD to the new VCM input, the changed plan was reviewed again in the same way by a reviewer who had no part in the change, and R18 to R23 are that review's findings.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan of hohold was reviewed before design work by reviewers who had no part 
    * - R2
      - At the slow corner the CMFB error amplifier saw VOCM (0.72 V) at its inputs, which leaves an NMOS pair about 20 mV of tail headroom. The CM loop gain collapsed and the outputs could stay at VSS after power-down release.
      - serious
-     - The sense node is lifted halfway to VDD and compared with the 13/18 VDD tap, so the pair sits near 1.17 V at 1.62 V.
+     - The sense node is lifted halfway to VDD and compared with the 13/18 VDD tap, so the pair sits near 1.17 V at 1.62 V. Since the fix of R13 the reference is VCM lifted by an identical divider, near 1.21 V at 1.62 V.
      - stability bench (row stability_cm), wake bench starting from outputs at VSS (row wake)
    * - R3
      - The analyzer's input pair had no headroom at VOCM, and a single MOS output compared with ratiometric thresholds tripped at levels that moved with the threshold voltage, so a fault-free macro read FAIL at slow and fast.
@@ -35,7 +35,7 @@ The plan of hohold was reviewed before design work by reviewers who had no part 
    * - R5
      - At the slow corner, filters with a 200 kHz corner were 5% short at 3 us after power-down release, which dropped the OTA input to 0.94 V and moved the first held value by about 0.9 mV.
      - serious
-     - A fast-start pulse of about 1 us after PD falls bypasses the filter resistors.
+     - A fast-start pulse of about 1 us after PD falls bypasses the filter resistors. The filtered taps and the pulse were removed with the fix of R13, since the output common mode now comes from the VCM input and VCMI has no filter resistor.
      - wake bench (row wake) with a full-scale DC input
    * - R6
      - The offset budget of the plan gave a 14% chance that the worst of 20 seeds exceeded 8 mV, because the folding sources carry more transconductance than the input pair.
@@ -75,8 +75,8 @@ The plan of hohold was reviewed before design work by reviewers who had no part 
    * - R13
      - The specification gives an output common mode of 0.8 V, but VOCM is 4/9 VDD, so the next stage receives 0.72 V at 1.62 V and 0.88 V at 1.98 V. Every figure of the plan is differential and the self-test window follows the same moving level, so no row saw it. Found in a second reading of the plan.
      - serious
-     - Not fixed yet. A fixed 0.8 V reference, lifted toward VDD for the CMFB as the outputs are, needs a new input and a second review. The function bench now prints the held output common mode against 0.8 V at every corner, under the project's own row output_cm, which stays on the list of open items.
-     - function bench (row output_cm)
+     - Fixed. A new VCM input takes 0.8 V from the ADC's reference. The CMFB compares the outputs lifted halfway to VDD with VCM lifted by an identical divider, and the analyzer's common-mode window is centred the same way. The 4/9 VDD ladder left the bias block. The held common mode is within 1.34 mV of 0.8 V at every corner (function bench, schematic).
+     - function bench (the project's own row output_cm, at most 20 mV, every corner)
    * - R14
      - The plan set DONE at cycle 23 but never cleared it, and START was not synchronised. After a passing run a second request read DONE and the old PASS at once, and a START pulse one processor clock long could fall between CLK edges and start nothing while the old result stayed readable. Found in a second reading of the plan.
      - serious
@@ -97,3 +97,33 @@ The plan of hohold was reviewed before design work by reviewers who had no part 
      - minor
      - Every PMOS that is off with the supply across it in power-down has L of 0.2 um or more in the logic and 0.25 um or more as a rail switch.
      - standby bench (row standby)
+   * - R18
+     - An NMOS pair at the lifted level, 1.21 V at ss, 1.62 V and -20 C, leaves a PMOS diode or mirror load no room, since the PMOS needs 1.11 to 1.29 V of VGS there.
+     - minor
+     - None needed. The CMFB error amplifier keeps its PMOS current-source loads and level-shifted NMOS mirror, and the analyzer keeps its resistor loads.
+     - stability bench (row stability_cm), function bench (row output_cm) and bist bench (row bist), each at the slow corner
+   * - R19
+     - With the output common mode at 0.8 V the top of the swing is 1.15 V at 1.62 V, which leaves 0.47 V for the PMOS folding source and cascode. Their saturation voltages grow with temperature, so 1.62 V at 105 C is the tightest case, and no corner of the specification combines the two.
+     - serious
+     - The folding sources and cascodes are wider and the cascode gate level is set for ff, 1.62 V and 105 C, where the folding source keeps 0.29 V and the cascode 0.18 V against saturation voltages of 0.19 and 0.14 V. The NMOS cascode and sink at the foot of the swing, 0.45 V, keep 0.21 and 0.24 V against 0.13 and 0.18 V.
+     - the project's own rows thd_lowv and settle_lowv (fast corner at 1.62 V)
+   * - R20
+     - The loops close inside sh_core. Once the core is drawn, a bench that instantiates ota, cmfb or flip to place a loop probe stays on a schematic without the wiring of the folding nodes.
+     - serious
+     - sh_core brings out loop-break ports, the OTA outputs apart from the feedback and load nodes (OAP, OAN) and the CMFB output apart from the sink gates (CMO). The top level ties them, and the stability bench opens them with its probes. Every bench instantiates sh_core.
+     - stability bench (rows stability_dm and stability_cm), on the extracted core once it is drawn
+   * - R21
+     - The lift dividers draw (VDD - VCM)/R out of the VCM pin, 1.4 uA for each 1 Mohm divider at 1.98 V with the resistors low, and that load steps when PD or TM changes, while the port was described as carrying no switched load.
+     - minor
+     - The port states its current, at most 5 uA at 1.98 V with the resistors low and at most 10 nA in power-down, and that its load steps only with PD or TM. The analyzer's VCM lift uses three resistor units a leg, and the CMFB lift switches have L = 0.35 um so that they leak little into VCM in power-down.
+     - power, bist and standby benches, which print the VCM pin current (at the fast corner 1.28 uA in normal operation, 3.09 uA in test mode and 0.014 nA in power-down); wake bench, which drives VCM through 1 kohm
+   * - R22
+     - The common-mode window is 0.8 V plus or minus VDD/12, so its centre is not a ratio of VDD, while the specification calls the analyzer's thresholds ratiometric. A centre at 4/9 VDD would leave 39 mV before offsets at 1.62 V.
+     - minor
+     - Kept, since the specification also asks for a window around the desired common mode, which is 0.8 V. The half-widths of both windows are ratios of VDD.
+     - bist bench (row bist at every corner), which prints the least margin to each window
+   * - R23
+     - The plan still gave the OTA input range of the 4/9 VDD plan, 1.03 to 1.69 V.
+     - minor
+     - The range is 1.115 to 1.59 V, as in the plan's table of levels.
+     - none needed

@@ -13,7 +13,7 @@ xinn2 FP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps
 * The 13.5 ratio rather than 12.5 makes up for the diode's larger drain voltage.
 xfoldbias PFB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xfoldref PFB PFB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* gm/ID 9 at 125 uA, 432 um2, wide for a saturation voltage near 0.19 V at ff and 105 C
+* gm/ID 10 at 125 uA, 432 um2, wide for a saturation voltage near 0.19 V at ff and 105 C
 xfoldp FP PFB VDD VDD sky130_fd_pr__pfet_01v8 w=216 l=2 ad=62.64 as=62.64 pd=432.58 ps=432.58
 xfoldn FN PFB VDD VDD sky130_fd_pr__pfet_01v8 w=216 l=2 ad=62.64 as=62.64 pd=432.58 ps=432.58
 
