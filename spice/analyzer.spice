@@ -60,7 +60,7 @@ cw_lv LV VSS 10f
 cw_vt VT VSS 5f
 
 * threshold ladder
-* Taps are VCH 165/216, RH 156/216 + 1/126 and RM 156/216 of VDD.
+* Taps are VCH 164.5/216, RH 156/216 + 1/126 and RM 156/216 of VDD.
 * RH - RM sets the difference window and VCH - RM the common-mode window.
 * The top switch is sized to drop 0.69 times the lift switch drop, which keeps the
 * taps aligned with the lifted outputs.
@@ -102,7 +102,9 @@ cw_yl YL VSS 5f
 
 * common-mode preamplifier with its replica on VCH and RM
 * Split drains as in the difference amplifier. The two pairs are alike, so the
-* window is the VCH to RM step, VDD/24 at the lifted level, whatever their gain.
+* window is set by the VCH to RM step whatever their gain. The step is 0.92 of
+* VDD/24, because at the trip the pairs are steered hard and the comparator
+* hysteresis refers back to their inputs about three times larger.
 xmch1 CHN LP SC VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 20, LP and LN halves average
 xmch2 CHN LN SC VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmcl1 CLN LP SC VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
