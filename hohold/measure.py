@@ -1,6 +1,7 @@
 """Figures of held samples and supply waveforms, computed from ngspice data."""
 
 import numpy as np
+from scipy import optimize
 
 
 class MeasurementError(ValueError):
@@ -181,29 +182,45 @@ def phase_margin(frequency, loop):
     return 180.0 + crossing_phase, crossover
 
 
-def aperture_fit(time, signal, strobes, held, window, iterations=3):
+def aperture_fit(time, signal, strobes, held, window, points=201):
     """Aperture delay and worst error of held values against signal.
 
     The sampling switch opens a fixed time after its strobe edge crosses
     mid-supply, which depends on the switch's threshold and the edge rate. The
-    delay is the quadrature part of the held values against the signal's slope,
-    found by least squares with the gain as a second unknown, so that a gain
-    error is not mistaken for a delay. The worst error at that delay, with no
-    gain correction, is returned with it.
+    delay is the one within plus or minus window at which the held values fit
+    the signal best, with a gain and an offset as further unknowns, so that a
+    gain error is not mistaken for a delay. It is found on a grid of points
+    across the window and refined between the neighbours of the best point. The
+    worst error at that delay, with no gain correction, is returned with it.
     """
     held = np.asarray(held, dtype=float)
     strobes = np.asarray(strobes, dtype=float)
-    delay = 0.0
-    step = 1e-11
-    for _ in range(iterations):
+    if held.shape != strobes.shape or held.size < 3:
+        raise MeasurementError("the held values and strobe instants do not pair up, or are fewer than three")
+    if not (np.all(np.isfinite(held)) and np.all(np.isfinite(strobes))):
+        raise MeasurementError("a held value or strobe instant is not finite")
+    if not window > 0 or points < 3:
+        raise MeasurementError("the delay window is empty")
+
+    def fit(delay):
         value = sample(time, signal, strobes + delay)
-        slope = (sample(time, signal, strobes + delay + step) - sample(time, signal, strobes + delay - step)) / (2 * step)
-        basis = np.column_stack([value, slope, np.ones_like(value)])
-        (gain, quadrature, _), *_ = np.linalg.lstsq(basis, held, rcond=None)
-        if gain <= 0:
-            raise MeasurementError("the held values do not follow the signal, so the sampling edge or sign is wrong")
-        delay += quadrature / gain
-        if abs(delay) > window:
-            raise MeasurementError("the aperture delay lies outside its window, so the sampling edge is wrong")
+        basis = np.column_stack([value, np.ones_like(value)])
+        coefficients, *_ = np.linalg.lstsq(basis, held, rcond=None)
+        residual = held - basis @ coefficients
+        return float(np.sum(residual ** 2)), coefficients[0]
+
+    # coarse grid, then a bounded search beside the best point
+    # The input node carries the switches' kicks near each strobe, so its local
+    # slope says nothing of the delay, and a slope-based step can leave the window.
+    grid = np.linspace(-window, window, points)
+    costs = [fit(delay)[0] for delay in grid]
+    best = int(np.argmin(costs))
+    if best in (0, points - 1):
+        raise MeasurementError("the aperture delay lies outside its window, so the sampling edge is wrong")
+    result = optimize.minimize_scalar(lambda delay: fit(delay)[0], bounds=(grid[best - 1], grid[best + 1]),
+                                      method="bounded", options={"xatol": 1e-3 * (grid[1] - grid[0])})
+    delay = float(result.x) if result.fun <= costs[best] else float(grid[best])
+    if fit(delay)[1] <= 0:
+        raise MeasurementError("the held values do not follow the signal, so the sampling edge or sign is wrong")
     error = held - sample(time, signal, strobes + delay)
-    return float(delay), float(np.max(np.abs(error)))
+    return delay, float(np.max(np.abs(error)))

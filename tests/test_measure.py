@@ -220,6 +220,48 @@ def test_aperture_fit_keeps_gain_error_and_refuses_a_wrong_edge():
         measure.aperture_fit(time, signal, strobes, -np.interp(strobes, time, signal), 5e-9)
 
 
+def kicked_record(strobes, time, signal, flattening=0.6, half_width=0.2e-9):
+    """The sine with a kick at each strobe that flattens its local slope, as switch charge does at the input."""
+    slope = np.gradient(signal, time)
+    kicked = signal.copy()
+    for strobe in strobes:
+        local = np.interp(strobe, time, slope)
+        knots = strobe + np.array([-2, -1, 1, 2]) * half_width
+        shape = np.interp(time, knots, [0.0, 1.0, -1.0, 0.0], left=0.0, right=0.0)
+        kicked += flattening * local * half_width * shape
+    return kicked
+
+
+def slope_step(time, signal, strobes, held, step=1e-11):
+    """First delay step of a fit on the record's local slope at the strobes."""
+    value = np.interp(strobes, time, signal)
+    slope = (np.interp(strobes + step, time, signal) - np.interp(strobes - step, time, signal)) / (2 * step)
+    (gain, quadrature, _), *_ = np.linalg.lstsq(np.column_stack([value, slope, np.ones_like(value)]), held, rcond=None)
+    return quadrature / gain
+
+
+def test_aperture_fit_stays_in_its_window_where_the_slope_misleads():
+    time, signal, strobes = sine_record()
+    held = np.interp(strobes - 2.5e-9, time, signal)
+    kicked = kicked_record(strobes, time, signal)
+    assert slope_step(time, kicked, strobes, held) == pytest.approx(-6.25e-9, rel=0.02)
+    delay, error = measure.aperture_fit(time, kicked, strobes, held, 5e-9)
+    assert delay == pytest.approx(-2.5e-9, abs=0.02e-9)
+    assert error < 0.05e-3
+    delay, _ = measure.aperture_fit(time, kicked, strobes, np.interp(strobes + 1.5e-9, time, signal), 5e-9)
+    assert delay == pytest.approx(1.5e-9, abs=0.02e-9)
+
+
+def test_aperture_fit_refuses_unpaired_or_garbled_values():
+    time, signal, strobes = sine_record()
+    held = np.interp(strobes, time, signal)
+    with pytest.raises(measure.MeasurementError):
+        measure.aperture_fit(time, signal, strobes, held[:-1], 5e-9)
+    held[3] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.aperture_fit(time, signal, strobes, held, 5e-9)
+
+
 def bist_record(done_cycle=26, pass_level=1.8, margins=(0.02, 0.03, 0.1, 0.12), periods=36):
     time, clock = clock_record(periods)
     vdd = np.full_like(time, 1.8)
