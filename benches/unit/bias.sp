@@ -1,112 +1,78 @@
 bias unit bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/bias.spice
-.param vdd=1.8
-.csparam vsupply={vdd}
-.temp 27
+.include benches/unit/fixture.spice
+.csparam supply={vdd}
 
-* supply, reference current and a separate supply for the pfet mirror under test
-vdd vdd_source 0 {vdd}
-rsupply vdd_source VDD 0.5
-vss VSS 0 0
-vtest vtest 0 {vdd}
-iref vtest IREF 10u
+* supply, with the bias block through an ammeter
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.5
+vbias vdd vdd_bias 0
 
-* power-down until 1 us, released for 10 us
-vpd PD 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)
+* reference current
+iref 0 iref 10u
+rref iref 0 10meg
 
-xdut VDD VSS IREF PD VBN VBP VOCM VCMI VOCML bias
+* powered down until 0.3 us, then the core samples a full-scale input
+vpd pd_in 0 pwl(0 {vdd} 0.3u {vdd} 0.3002u 0)
+vclk clk_in 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n)
+vtm tm_in 0 0
+vtmc tmc_in 0 {vdd}
+vinp inp_in 0 1.25
+vinn inn_in 0 0.55
 
-* mirror loads: about 16 unit nfet gates on VBN and 32 unit pfet gates on VBP
-xloadn VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xloadp VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=256 l=1 ad=74.24 as=74.24 pd=512.58 ps=512.58
-cwire_vbn VBN VSS 20f
-cwire_vbp VBP VSS 20f
-cwire_vcmi VCMI VSS 30f
-cwire_vocml VOCML VSS 30f
+xdut vdd_bias 0 iref pd vbn vbp vcmi bias
+xfixture vdd vdd vdd inp_in inn_in clk_in pd_in tm_in tmc_in pd vbn vbp vcmi outp outn outp outn cmc cmc unit_core
 
-* unit mirrors into 0.9 V
+* one unit mirror on each line, its drain held at 0.9 V
 vsinkn sinkn 0 0.9
-xmirn sinkn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirrorn sinkn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vsinkp sinkp 0 0.9
-xmirp sinkp VBP vtest vtest sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* top plates of the hold capacitors on VCMI: S2 closes during the early sample phase
-* and in hold the plates sit near VCMI + VOCM - 0.9 V
-vhold hold 0 {0.75*vdd + 4/9*vdd - 0.9}
-vp1e p1e 0 pulse(0 {vdd} 5.1u 0.5n 0.5n 94n 200n)
-vp1eb p1eb 0 pulse({vdd} 0 5.1u 0.5n 0.5n 94n 200n)
-vp2 p2 0 pulse(0 {vdd} 5.2u 0.5n 0.5n 95n 200n)
-vp2b p2b 0 pulse({vdd} 0 5.2u 0.5n 0.5n 95n 200n)
-.subckt top_plate vcmi hold p1e p1eb p2 p2b
-xs2n vcmi p1e plate 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2p vcmi p1eb plate vdd_sw sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vsw vdd_sw 0 {vdd}
-xcap plate 0 sky130_fd_pr__cap_mim_m3_1 w=23.45 l=23.45
-xhn hold p2 plate 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhp hold p2b plate vdd_sw sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends top_plate
-xplatep VCMI hold p1e p1eb p2 p2b top_plate
-xplaten VCMI hold p1e p1eb p2 p2b top_plate
+xmirrorp sinkp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .control
 set num_threads=1
-tran 2n 11u
+save v(vbn) v(vbp) v(vcmi) vbias#branch vsinkn#branch vsinkp#branch
+tran 0.2n 4u 0 0.2n
 
 * power-down levels and current
-meas tran i_pd avg i(vdd) from=0.5u to=1u
-meas tran vbn_pd find v(VBN) at=0.9u
-meas tran vbp_pd find v(VBP) at=0.9u
-let pd_current_na = -i_pd*1e9
-let vbp_pd_from_vdd = vsupply - vbp_pd
+meas tran i_down avg vbias#branch from=0.1u to=0.3u
+meas tran vbn_down find v(vbn) at=0.25u
+meas tran vbp_down find v(vbp) at=0.25u
+meas tran vcmi_down find v(vcmi) at=0.25u
+let pd_current_na = 1e9*i_down
+let pd_vbn_mv = 1e3*vbn_down
+let pd_vbp_below_vdd_mv = 1e3*(supply - vbp_down)
+let pd_vcmi_mv = 1e3*vcmi_down
 
-* settling: 3 us after release against the end of the run
-meas tran ocm_3 find v(VOCM) at=4u
-meas tran ocm_end find v(VOCM) at=11u
-meas tran ocml_3 find v(VOCML) at=4u
-meas tran ocml_end find v(VOCML) at=11u
-meas tran cmi_3 find v(VCMI) at=4u
-meas tran cmi_end find v(VCMI) at=5.09u
-let vocm_settle_pct = 100*abs(ocm_3 - ocm_end)/ocm_end
-let vocml_settle_pct = 100*abs(ocml_3 - ocml_end)/ocml_end
-let vcmi_settle_pct = 100*abs(cmi_3 - cmi_end)/cmi_end
-let vocm_ratio = ocm_end/vsupply
-let vocml_ratio = ocml_end/vsupply
-let vcmi_ratio = cmi_end/vsupply
+* VCMI at the end of sample phases, 3 us after the release and 0.6 us later
+meas tran vcmi_early find v(vcmi) at=3.2981u
+meas tran vcmi_late find v(vcmi) at=3.8981u
+let vcmi_settle_pct = 100*abs(vcmi_early - vcmi_late)/vcmi_late
+let vcmi_ratio = vcmi_late/supply
 
-* VCMI under the sampling load from 5.1 us: mean sag as S2 opens, and the deepest kick
-meas tran cmi_loaded find v(VCMI) at=10.7944u
-meas tran cmi_min min v(VCMI) from=10.6u to=10.8u
-let vcmi_sag_mv = (cmi_end - cmi_loaded)*1e3
-let vcmi_kick_mv = (cmi_end - cmi_min)*1e3
+* sag as S2 opens, and the deepest kick, against the level recovered at the end of the hold
+meas tran vcmi_rested find v(vcmi) at=3.9981u
+meas tran vcmi_least min v(vcmi) from=3.8u to=3.9u
+let vcmi_sag_mv = 1e3*(vcmi_rested - vcmi_late)
+let vcmi_kick_mv = 1e3*(vcmi_rested - vcmi_least)
 
-* fast-start pulse width
-meas tran fast_rise when v(xdut.fast)=0.5*vsupply rise=1
-meas tran fast_fall when v(xdut.fast)=0.5*vsupply fall=1
-let fast_start_us = (fast_fall - fast_rise)*1e6
+* unit mirror currents and the block's own current
+meas tran i_sinkn avg vsinkn#branch from=3.4u to=4u
+meas tran i_sinkp avg vsinkp#branch from=3.4u to=4u
+meas tran i_run avg vbias#branch from=3.4u to=4u
+let vbn_unit_ua = -1e6*i_sinkn
+let vbp_unit_ua = 1e6*i_sinkp
+let current_ua = 1e6*i_run
 
-* mirrors and supply current when settled
-meas tran i_sinkn avg i(vsinkn) from=10u to=11u
-meas tran i_sinkp avg i(vsinkp) from=10u to=11u
-meas tran i_run avg i(vdd) from=10u to=11u
-let vbn_mirror_error_pct = 100*(-i_sinkn/10u - 1)
-let vbp_mirror_error_pct = 100*(i_sinkp/10u - 1)
-let current_ua = -i_run*1e6
-
-echo "vbn_mirror_error_pct = $&vbn_mirror_error_pct"
-echo "vbp_mirror_error_pct = $&vbp_mirror_error_pct"
-echo "vocm_ratio = $&vocm_ratio"
+echo "vbn_unit_ua = $&vbn_unit_ua"
+echo "vbp_unit_ua = $&vbp_unit_ua"
 echo "vcmi_ratio = $&vcmi_ratio"
-echo "vocml_ratio = $&vocml_ratio"
-echo "vocm_settle_pct = $&vocm_settle_pct"
 echo "vcmi_settle_pct = $&vcmi_settle_pct"
-echo "vocml_settle_pct = $&vocml_settle_pct"
 echo "vcmi_sag_mv = $&vcmi_sag_mv"
 echo "vcmi_kick_mv = $&vcmi_kick_mv"
-echo "fast_start_us = $&fast_start_us"
 echo "current_ua = $&current_ua"
 echo "pd_current_na = $&pd_current_na"
-echo "vbn_pd_v = $&vbn_pd"
-echo "vbp_pd_below_vdd_v = $&vbp_pd_from_vdd"
+echo "pd_vbn_mv = $&pd_vbn_mv"
+echo "pd_vbp_below_vdd_mv = $&pd_vbp_below_vdd_mv"
+echo "pd_vcmi_mv = $&pd_vcmi_mv"
 .endc
 .end

@@ -1,157 +1,120 @@
 core loop gains and margins in hold and in sample
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param supply=1.8
-.csparam supply={supply}
-.include ../../spice/ota.spice
-.include ../../spice/cmfb.spice
-.include ../../spice/flip.spice
+.include benches/unit/fixture.spice
+.csparam supply={vdd}
 
-* supply, and bias and levels standing for the bias block
-vdd vdd 0 {supply}
-vbias vddb 0 {supply}
-ibn vddb vbn 10u
-xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibp vbp 0 10u
-xbp vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-vcmi vcmi 0 {0.75*supply}
-vocml vocml 0 {13/18*supply}
-vtcm vtcm 0 0
-vpd pd 0 0
-vinp sinp 0 0.9
-vinn sinn 0 0.9
-rinp sinp inp 200
-rinn sinn inn 200
+* supply
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.5
 
-* phases start in hold
-vp1n p1n 0 0
-vp1nb p1nb 0 {supply}
-vp1 p1 0 0
-vp1b p1b 0 {supply}
-vp1e p1e 0 0
-vp1eb p1eb 0 {supply}
-vp2 p2 0 {supply}
-vp2b p2b 0 0
-vp1t p1t 0 0
-vp1tb p1tb 0 {supply}
+* inputs at their common mode, CLK held low for the hold phase
+vinp inp_in 0 0.9
+vinn inn_in 0 0.9
+vclk clk_in 0 0
+vpd pd_in 0 0
+vtm tm_in 0 0
+vtmc tmc_in 0 {vdd}
 
-* the core taken apart at the amplifier inputs and at CMC
-xota vdd 0 otainp otainn outp outn cmcota vbn vbp ota
-xcmfb vdd 0 outp outn vocml cmc vbn vbp pd cmfb
-xflip vdd 0 inp inn vtcm vcmi xp xn outp outn p1n p1nb p1t p1tb p1 p1b p1e p1eb p2 p2b flip
-xpdp outp pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdn outn pd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw_xp xp 0 10f
-cw_xn xn 0 10f
-cw_outp outp 0 20f
-cw_outn outn 0 20f
-cw_cmc cmc 0 15f
-xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xbias vdd pd vbn vbp vcmi unit_bias
+xfixture vdd vdd vdd inp_in inn_in clk_in pd_in tm_in tmc_in pd vbn vbp vcmi outp outn oa_p oa_n cmo cmc unit_core
 
-* The floating top plates get their hold level through large inductors, which
-* leave the loop open above a few hertz.
-vtop top 0 {0.75*supply + 4/9*supply - 0.9}
-ltopp top xp 1e9
-ltopn top xn 1e9
+* the clock generator's test-mode latch is closed in the sample phase, so its state is given
+.nodeset v(xfixture.xclock.tmb)={vdd}
 
-* loop probes, voltage and current injection at each break
-vdmp otainn xp dc 0 ac 0
-vdmn otainp xn dc 0 ac 0
-idmp 0 xp dc 0 ac 0
-idmn 0 xn dc 0 ac 0
-vcm cmcota cmc dc 0 ac 0
-icm 0 cmc dc 0 ac 0
+* loop probes (Tian), driven side first
+vprobep oa_p outp dc 0 ac 0
+iprobep 0 oa_p dc 0 ac 0
+vproben oa_n outn dc 0 ac 0
+iproben 0 oa_n dc 0 ac 0
+vprobec cmo cmc dc 0 ac 0
+iprobec 0 cmo dc 0 ac 0
 
 .control
 set num_threads=1
 
 * differential loop in hold
-alter @vdmp[acmag] = 1
-alter @vdmn[acmag] = -1
-ac dec 40 1k 3g
-let vfwd = v(otainn) - v(otainp)
-let vret = v(xp) - v(xn)
-let tv = -vret/vfwd
-let gain = (v(outp) - v(outn))/vfwd
-let cin = imag(-i(vdmp)/v(otainn))/(2*pi*frequency)
-alter @vdmp[acmag] = 0
-alter @vdmn[acmag] = 0
-alter @idmp[acmag] = 1
-alter @idmn[acmag] = -1
-ac dec 40 1k 3g
-let ib = -(i(vdmp) - i(vdmn))
-let ti = (2 - ib)/ib
-let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let adb = db(ac1.gain)
-meas ac dm_dc_gain_db find adb at=1k
-meas ac dm_gbw when adb=0
-meas ac dm_loop_dc_db find tdb at=1k
-meas ac dm_ugf when tdb=0
-meas ac dm_phase find tph at=dm_ugf
-meas ac cin_one find ac1.cin at=10meg
-let dm_gbw_mhz = dm_gbw/1e6
-let dm_ugf_mhz = dm_ugf/1e6
-let dm_pm_deg = 180 + dm_phase
-let ota_cin_ff = cin_one*1e15
-print dm_dc_gain_db dm_gbw_mhz dm_loop_dc_db dm_ugf_mhz dm_pm_deg ota_cin_ff
-alter @idmp[acmag] = 0
-alter @idmn[acmag] = 0
+alter vprobep acmag = 1
+alter vproben acmag = -1
+ac dec 20 1k 2g
+alter vprobep acmag = 0
+alter vproben acmag = 0
+alter iprobep acmag = 1
+alter iproben acmag = -1
+ac dec 20 1k 2g
 
-* common-mode loop in hold
-alter @vcm[acmag] = 1
-ac dec 40 1k 3g
-let tv = -v(cmc)/v(cmcota)
-alter @vcm[acmag] = 0
-alter @icm[acmag] = 1
-ac dec 40 1k 3g
-let ib = -i(vcm)
-let ti = (1 - ib)/ib
-let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac cm_hold_dc_db find tdb at=1k
-meas ac cm_hold_ugf when tdb=0
-meas ac cm_hold_phase find tph at=cm_hold_ugf
-let cm_hold_ugf_mhz = cm_hold_ugf/1e6
-let cm_hold_pm_deg = 180 + cm_hold_phase
-meas ac cm_hold_gm_freq when tph=-180
-meas ac cm_hold_gm find tdb at=cm_hold_gm_freq
-let cm_hold_gain_margin_db = -cm_hold_gm
-print cm_hold_dc_db cm_hold_ugf_mhz cm_hold_pm_deg cm_hold_gain_margin_db
-alter @icm[acmag] = 0
+* common-mode loop in hold, at the OTA outputs
+alter iprobep acmag = 0
+alter iproben acmag = 0
+alter vprobep acmag = 1
+alter vproben acmag = 1
+ac dec 20 1k 2g
+alter vprobep acmag = 0
+alter vproben acmag = 0
+alter iprobep acmag = 1
+alter iproben acmag = 1
+ac dec 20 1k 2g
 
-* common-mode loop in sample
-alter vp1n dc = $&supply
-alter vp1nb dc = 0
-alter vp1 dc = $&supply
-alter vp1b dc = 0
-alter vp1e dc = $&supply
-alter vp1eb dc = 0
-alter vp2 dc = 0
-alter vp2b dc = $&supply
-alter vtop dc = 0.75*$&supply
-alter @vcm[acmag] = 1
-ac dec 40 1k 3g
-let tv = -v(cmc)/v(cmcota)
-alter @vcm[acmag] = 0
-alter @icm[acmag] = 1
-ac dec 40 1k 3g
-let ib = -i(vcm)
-let ti = (1 - ib)/ib
-let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac cm_sample_dc_db find tdb at=1k
-meas ac cm_sample_ugf when tdb=0
-meas ac cm_sample_phase find tph at=cm_sample_ugf
-let cm_sample_ugf_mhz = cm_sample_ugf/1e6
-let cm_sample_pm_deg = 180 + cm_sample_phase
-meas ac cm_sample_gm_freq when tph=-180
-meas ac cm_sample_gm find tdb at=cm_sample_gm_freq
-let cm_sample_gain_margin_db = -cm_sample_gm
-print cm_sample_dc_db cm_sample_ugf_mhz cm_sample_pm_deg cm_sample_gain_margin_db
+* common-mode loop in hold, at the CMFB output
+alter iprobep acmag = 0
+alter iproben acmag = 0
+alter vprobec acmag = 1
+ac dec 20 1k 2g
+alter vprobec acmag = 0
+alter iprobec acmag = 1
+ac dec 20 1k 2g
+alter iprobec acmag = 0
+
+* the same two common-mode loops in the sample phase, CLK held high
+alter vclk dc = $&supply
+op
+* sample phase as the clock generator sets it: P1 and P1N high, P2 low
+let sample_phases_ok = (v(xfixture.p1) gt 0.9*supply) and (v(xfixture.p1n) gt 0.9*supply) and (v(xfixture.p2) lt 0.1*supply)
+echo "sample_phases_ok = $&sample_phases_ok"
+alter vprobep acmag = 1
+alter vproben acmag = 1
+ac dec 20 1k 2g
+alter vprobep acmag = 0
+alter vproben acmag = 0
+alter iprobep acmag = 1
+alter iproben acmag = 1
+ac dec 20 1k 2g
+alter iprobep acmag = 0
+alter iproben acmag = 0
+alter vprobec acmag = 1
+ac dec 20 1k 2g
+alter vprobec acmag = 0
+alter iprobec acmag = 1
+ac dec 20 1k 2g
+
+* return ratios from the half-circuit quantities
+let dmv_x = (ac1.v(oa_p) - ac1.v(oa_n)) / 2
+let dmv_i = (ac1.i(vprobep) - ac1.i(vproben)) / 2
+let dmi_x = (ac2.v(oa_p) - ac2.v(oa_n)) / 2
+let dmi_i = (ac2.i(vprobep) - ac2.i(vproben)) / 2
+let dm = -1 / (1 - 1 / (2 * (dmv_i * dmi_x - dmv_x * dmi_i) + dmv_x + dmi_i))
+let chv_x = (ac3.v(oa_p) + ac3.v(oa_n)) / 2
+let chv_i = (ac3.i(vprobep) + ac3.i(vproben)) / 2
+let chi_x = (ac4.v(oa_p) + ac4.v(oa_n)) / 2
+let chi_i = (ac4.i(vprobep) + ac4.i(vproben)) / 2
+let cmh = -1 / (1 - 1 / (2 * (chv_i * chi_x - chv_x * chi_i) + chv_x + chi_i))
+let cmh_break = -1 / (1 - 1 / (2 * (ac5.i(vprobec) * ac6.v(cmo) - ac5.v(cmo) * ac6.i(vprobec)) + ac5.v(cmo) + ac6.i(vprobec)))
+let csv_x = (ac7.v(oa_p) + ac7.v(oa_n)) / 2
+let csv_i = (ac7.i(vprobep) + ac7.i(vproben)) / 2
+let csi_x = (ac8.v(oa_p) + ac8.v(oa_n)) / 2
+let csi_i = (ac8.i(vprobep) + ac8.i(vproben)) / 2
+let cms = -1 / (1 - 1 / (2 * (csv_i * csi_x - csv_x * csi_i) + csv_x + csi_i))
+let cms_break = -1 / (1 - 1 / (2 * (ac9.i(vprobec) * ac10.v(cmo) - ac9.v(cmo) * ac10.i(vprobec)) + ac9.v(cmo) + ac10.i(vprobec)))
+let dm_re = real(dm)
+let dm_im = imag(dm)
+let cmh_re = real(cmh)
+let cmh_im = imag(cmh)
+let cms_re = real(cms)
+let cms_im = imag(cms)
+let cmhb_re = real(cmh_break)
+let cmhb_im = imag(cmh_break)
+let cmsb_re = real(cms_break)
+let cmsb_im = imag(cms_break)
+set wr_singlescale
+set wr_vecnames
+wrdata stability.txt dm_re dm_im cmh_re cmh_im cms_re cms_im cmhb_re cmhb_im cmsb_re cmsb_im
 .endc
 .end

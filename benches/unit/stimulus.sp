@@ -1,84 +1,72 @@
 stimulus unit bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/stimulus.spice
-.param vdd=1.8
-.csparam vsupply={vdd}
-.temp 27
+.include benches/unit/fixture.spice
+.csparam supply={vdd}
 
-* supply and the sequencer's outputs
-vdd vdd_source 0 {vdd}
-rsupply vdd_source VDD 0.5
-vss VSS 0 0
-vtm tm_source 0 pwl(0 0 0.5u 0 0.5002u {vdd})
-rtm tm_source TM 100
-* TMC high to 1 us, low to 1.6 us, then toggled at every CLK rise as in the self-test
-vtmc tmc_source 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0 1.6003u 0 1.6005u {vdd} 1.8003u {vdd} 1.8005u 0
-+ 2.0003u 0 2.0005u {vdd} 2.2003u {vdd} 2.2005u 0 2.4003u 0 2.4005u {vdd})
-rtmc tmc_source TMC 100
+* supply, with the stimulus through an ammeter
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.5
+vstimulus vdd vdd_stimulus 0
 
-xdut VDD VSS TM TMC VTCM stimulus
-cwire_vtcm VTCM VSS 20f
+* TM rises in the hold at 0.55 us; TMC high to 1 us, low to 1.6 us, then toggled
+* just after each CLK rise as the sequencer does in the self-test
+vclk clk_in 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n)
+vtm tm_in 0 pwl(0 0 0.55u 0 0.5502u {vdd})
+vtmc tmc_in 0 pwl(0 {vdd} 1.0003u {vdd} 1.0005u 0 1.6003u 0 1.6005u {vdd} 1.8003u {vdd} 1.8005u 0
++ 2.0003u 0 2.0005u {vdd} 2.2003u {vdd} 2.2005u 0)
+vpd pd_in 0 0
+vinp inp_in 0 1.25
+vinn inn_in 0 0.55
 
-* both bottom plates: S1t to VTCM in the sample phase, S3 to the output near 4/9 VDD in hold
-* the top plates are held at VCMI through the sample phase
-vout out 0 {4/9*vdd}
-vtop top 0 {0.75*vdd}
-vp1 p1 0 pulse(0 {vdd} 1.6015u 0.2n 0.2n 94n 200n)
-vp1b p1b 0 pulse({vdd} 0 1.6015u 0.2n 0.2n 94n 200n)
-vp2 p2 0 pulse(0 {vdd} 1.704u 0.2n 0.2n 95n 200n)
-vp2b p2b 0 pulse({vdd} 0 1.704u 0.2n 0.2n 95n 200n)
-.subckt bottom_plate vtcm out top p1 p1b p2 p2b vdd
-xs1n vtcm p1 plate 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs1p vtcm p1b plate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcap plate top sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-xs3n out p2 plate 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs3p out p2b plate vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends bottom_plate
-xplatep VTCM out top p1 p1b p2 p2b VDD bottom_plate
-xplaten VTCM out top p1 p1b p2 p2b VDD bottom_plate
+* VTCM reaches both bottom plates through S1t in each sample phase while TM is high
+xbias vdd pd vbn vbp vcmi unit_bias
+xfixture vdd vdd vdd_stimulus inp_in inn_in clk_in pd_in tm_in tmc_in pd vbn vbp vcmi outp outn outp outn cmc cmc unit_core
 
 .control
 set num_threads=1
-tran 0.2n 2.4u
+save v(xfixture.vtcm) vstimulus#branch
+tran 0.2n 2.4u 0 0.2n
+let vtcm = v(xfixture.vtcm)
 
-* static levels before the plates are switched
-meas tran v_high_tmc find v(VTCM) at=0.95u
-meas tran v_low_tmc find v(VTCM) at=1.55u
-let vtcm_ratio_tmc_high = v_high_tmc/vsupply
-let vtcm_ratio_tmc_low = v_low_tmc/vsupply
+* levels at the end of sample phases, 2 ns before the CLK falls
+meas tran held_low find vtcm at=0.8981u
+meas tran held_high find vtcm at=1.4981u
+meas tran toggled_low_1 find vtcm at=1.6981u
+meas tran toggled_high_1 find vtcm at=1.8981u
+meas tran toggled_low_2 find vtcm at=2.0981u
+meas tran toggled_high_2 find vtcm at=2.2981u
+let vtcm_ratio_tmc_high = held_low/supply
+let vtcm_ratio_tmc_low = held_high/supply
 
-* settling with 2 pF switched on as TMC changes: to the low level at 2.0 us, to the high level at 2.2 us
-meas tran to_low_60 find v(VTCM) at=2.0615u
-meas tran to_low_93 find v(VTCM) at=2.0945u
-meas tran to_high_60 find v(VTCM) at=2.2615u
-meas tran to_high_93 find v(VTCM) at=2.2945u
-let pair = vector(2)
-let pair[0] = abs(to_low_60 - v_high_tmc)
-let pair[1] = abs(to_high_60 - v_low_tmc)
-let settle_60ns_pct = 100*vecmax(pair)/vsupply
-let pair[0] = abs(to_low_93 - v_high_tmc)
-let pair[1] = abs(to_high_93 - v_low_tmc)
-let settle_93ns_pct = 100*vecmax(pair)/vsupply
+* the toggled level farther from its ratio
+let toggled_ratio_tmc_high = toggled_low_1/supply
+if abs(toggled_low_2/supply - 0.35) > abs(toggled_ratio_tmc_high - 0.35)
+  let toggled_ratio_tmc_high = toggled_low_2/supply
+end
+let toggled_ratio_tmc_low = toggled_high_1/supply
+if abs(toggled_high_2/supply - 0.55) > abs(toggled_ratio_tmc_low - 0.55)
+  let toggled_ratio_tmc_low = toggled_high_2/supply
+end
 
-* current with TM low, with TM high at each level, and while the self-test toggles TMC
-meas tran i_off avg i(vdd) from=0.1u to=0.45u
-meas tran i_tmc_high avg i(vdd) from=0.7u to=0.95u
-meas tran i_tmc_low avg i(vdd) from=1.3u to=1.55u
-meas tran i_toggle avg i(vdd) from=1.6u to=2.4u
-meas tran v_off max v(VTCM) from=0.1u to=0.45u
-let tm_low_current_na = -i_off*1e9
-let tm_high_current_ua = -i_toggle*1e6
-let tmc_high_current_ua = -i_tmc_high*1e6
-let tmc_low_current_ua = -i_tmc_low*1e6
+* current with TM low, with TM high at each level, and while TMC toggles
+meas tran i_off avg vstimulus#branch from=0.1u to=0.5u
+meas tran i_tmc_high avg vstimulus#branch from=0.7u to=0.95u
+meas tran i_tmc_low avg vstimulus#branch from=1.3u to=1.55u
+meas tran i_toggle avg vstimulus#branch from=1.6u to=2.4u
+meas tran v_off max vtcm from=0.1u to=0.5u
+let tm_low_current_na = 1e9*i_off
+let tmc_high_current_ua = 1e6*i_tmc_high
+let tmc_low_current_ua = 1e6*i_tmc_low
+let toggle_current_ua = 1e6*i_toggle
+let tm_low_vtcm_mv = 1e3*v_off
 
 echo "vtcm_ratio_tmc_high = $&vtcm_ratio_tmc_high"
 echo "vtcm_ratio_tmc_low = $&vtcm_ratio_tmc_low"
-echo "settle_60ns_pct = $&settle_60ns_pct"
-echo "settle_93ns_pct = $&settle_93ns_pct"
-echo "tm_high_current_ua = $&tm_high_current_ua"
+echo "toggled_ratio_tmc_high = $&toggled_ratio_tmc_high"
+echo "toggled_ratio_tmc_low = $&toggled_ratio_tmc_low"
 echo "tmc_high_current_ua = $&tmc_high_current_ua"
 echo "tmc_low_current_ua = $&tmc_low_current_ua"
+echo "toggle_current_ua = $&toggle_current_ua"
 echo "tm_low_current_na = $&tm_low_current_na"
-echo "tm_low_vtcm_v = $&v_off"
+echo "tm_low_vtcm_mv = $&tm_low_vtcm_mv"
 .endc
 .end
