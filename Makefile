@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/hohold.toml
 
-.PHONY: typ bist test pytest signoff gmid logic clean
+.PHONY: typ bist test pytest signoff gmid logic clean crossings corners mc resolution
 
 typ: logic
 	signoff sim $(CONFIG) settle --corner tt
@@ -32,3 +32,58 @@ gmid:
 
 clean:
 	rm -rf build
+
+UNIT_CONFIG := benches/unit/blocks.toml
+RECORD := build/record
+SIM_JOBS ?= 2
+CROSSINGS := fast_low_supply slow_high_supply slow_rc_low fast_rc_high
+CROSSING_PLAN := core_hold core_ac clkgen stimulus bias analyzer settle thd wake bist
+CROSSING_BENCHES ?= $(CROSSING_PLAN)
+CROSSING_CORNERS ?= $(CROSSINGS)
+CORNERS := tt slow fast
+CORNER_PLAN := function settle thd psrr offset wake power standby stability bist
+CORNER_BENCHES ?= $(CORNER_PLAN)
+CORNER_CORNERS ?= $(CORNERS)
+MISMATCH_PLAN := offset:100 psrr:30 bist:30
+MISMATCH_RUNS ?= $(MISMATCH_PLAN)
+RESOLUTION_CONFIG := benches/unit/resolution.toml
+
+# one signoff sim run into folder $(1), its log and times kept beside its results
+define record_run
+started=$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+signoff sim $(2) --out $(1) > $(1).log 2>&1; status=$$?; \
+mkdir -p $(1); mv $(1).log $(1)/sim.log; \
+printf 'command = signoff sim %s --out %s\nstarted = %s\nended = %s\nstatus = %s\n' \
+  "$(2)" "$(1)" "$$started" "$$(date -u +%Y-%m-%dT%H:%M:%SZ)" "$$status" > $(1)/record.txt
+endef
+
+crossings: logic
+	mkdir -p $(RECORD)/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	  $(call record_run,$(RECORD)/crossings/$$corner,$(UNIT_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(SIM_JOBS)); \
+	done
+	$(PYTHON) tools/record.py crossings --config $(UNIT_CONFIG) --runs $(RECORD)/crossings \
+	  --plan "$(CROSSING_PLAN)" --corners "$(CROSSINGS)" --out doc/crossings.rst
+
+corners: logic
+	mkdir -p $(RECORD)/corners
+	for corner in $(CORNER_CORNERS); do \
+	  $(call record_run,$(RECORD)/corners/$$corner,$(CONFIG) $(CORNER_BENCHES) --corner $$corner --samples 0 -j $(SIM_JOBS)); \
+	done
+	$(PYTHON) tools/record.py corners --config $(CONFIG) --runs $(RECORD)/corners \
+	  --plan "$(CORNER_PLAN)" --corners "$(CORNERS)" --out doc/corners.rst
+
+mc: logic
+	mkdir -p $(RECORD)/mismatch
+	for run in $(MISMATCH_RUNS); do \
+	  bench=$${run%%:*}; samples=$${run##*:}; \
+	  $(call record_run,$(RECORD)/mismatch/$$bench,$(CONFIG) $$bench --corner tt --samples $$samples -j $(SIM_JOBS)); \
+	done
+	$(PYTHON) tools/record.py mismatch --config $(CONFIG) --runs $(RECORD)/mismatch \
+	  --plan "$(MISMATCH_PLAN)" --out doc/mismatch.rst
+
+resolution:
+	mkdir -p $(RECORD)/resolution
+	$(call record_run,$(RECORD)/resolution/ci,$(CONFIG) settle wake --corner slow -j $(SIM_JOBS))
+	$(call record_run,$(RECORD)/resolution/fine,$(RESOLUTION_CONFIG) settle wake --corner slow -j $(SIM_JOBS))
+	$(PYTHON) tools/record.py resolution --runs $(RECORD)/resolution
