@@ -83,6 +83,11 @@ Function error read at the wrong instant
 
 The first function bench took the sampled input at the 50% crossing of P1E and read 6.6 mV of error at the slow corner, almost all of it in quadrature with the input. At 1.62 V and -20 C the NMOS of S2 is already off at VCMI, and its PMOS opens when P1EB passes VCMI less its threshold, 2.9 ns before the P1E crossing. That fixed aperture delay is not an error of the hold. The bench now fits the delay, at most 5 ns either way, with the gain as a second unknown, and reads the worst error at that delay. Held values that do not follow the input are judged at the strobe itself, so a wrong edge or sign still reads as a large error.
 
+Aperture fit led astray by the input's kicks
+--------------------------------------------
+
+The first delay fit stepped along the slope of the recorded input at each strobe. The input at the pin carries the kick of the sampling switches at every strobe, so its local slope there is wrong. At tt, 1.62 V and 105 C the first step went to -7.6 ns, outside the 5 ns window, and the function figure fell back to 5.9 mV read at the strobe. The fit now fits gain and offset at 201 delays across the window, refines beside the best one with a bounded search, and refuses a best delay on the window's edge. On that case it finds -2.55 ns and 2.63 mV (function bench, schematic, ``--at vdd=1.62 --at temp=105``).
+
 Self-test latch undefined before the first clear
 ------------------------------------------------
 
