@@ -53,11 +53,4 @@ xbypb DB CMO sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xdiode NDA NDA VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=2 ad=0.986 as=0.986 pd=7.38 ps=7.38
 xmirror CMO NDA VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=2 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
-cw_s S VSS 10f
-cw_r R VSS 10f
-cw_da DA VSS 5f
-cw_db DB VSS 5f
-cw_nda NDA VSS 5f
-cw_cmo CMO VSS 10f
-
 .ends cmfb

@@ -26,10 +26,4 @@ xcn4 XN BN sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * output reset
 xs4 OUTP OUTN P1 P1B VDD VSS tg_s4
 
-* wiring, and the m3 plates to substrate
-cw_bp BP VSS 25f
-cw_bn BN VSS 25f
-cw_xp XP VSS 8f
-cw_xn XN VSS 8f
-
 .ends flip

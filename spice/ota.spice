@@ -43,13 +43,4 @@ xbncp VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 * leaves about 0.2 V across the sinks
 xbncn VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-cw_tail TAIL VSS 10f
-cw_fp FP VSS 10f
-cw_fn FN VSS 10f
-cw_sp SP VSS 5f
-cw_sn SN VSS 5f
-cw_pfb PFB VSS 10f
-cw_vbpc VBPC VSS 10f
-cw_vbnc VBNC VSS 10f
-
 .ends ota

@@ -15,16 +15,4 @@ xflip VDD VSS INP INN VTCM VCMI XP XN OUTP OUTN P1N P1NB P1T P1TB P1 P1B P1E P1E
 xpdp OUTP PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdn OUTN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-cw_xp XP VSS 10f
-cw_xn XN VSS 10f
-cw_oap OAP VSS 10f
-cw_oan OAN VSS 10f
-cw_outp OUTP VSS 10f
-cw_outn OUTN VSS 10f
-cw_cmo CMO VSS 5f
-cw_cmc CMC VSS 10f
-cw_vcm VCM VSS 10f
-cw_vbn VBN VSS 10f
-cw_vbp VBP VSS 10f
-
 .ends sh_core
