@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/hohold.toml
 
-.PHONY: typ bist test pytest signoff gmid logic clean
+.PHONY: typ bist test pytest signoff gmid logic clean layout post picture
 
 typ: logic
 	signoff sim $(CONFIG) settle --corner tt
@@ -32,3 +32,17 @@ gmid:
 
 clean:
 	rm -rf build
+
+layout: build/gds/sh_core.gds
+	signoff run signoff/sh_core.toml
+
+post: logic build/gds/sh_core.gds
+	signoff run signoff/hohold.toml
+
+build/gds/sh_core.gds: layout/sh_core.py layout/draw.py spice/sh_core.spice spice/ota.spice spice/cmfb.spice spice/flip.spice spice/tg.spice
+	$(PYTHON) layout/sh_core.py
+
+signoff: build/gds/sh_core.gds
+
+picture: build/gds/sh_core.gds
+	klayout -zz -r layout/render.py -rd gds=build/gds/sh_core.gds -rd png=doc/sh_core_layout.png

@@ -1,15 +1,13 @@
-"""Render the drawn core to doc/sh_core_layout.png.
-
-Run as: klayout -zz -r layout/render.py -rd gds=build/gds/sh_core.gds -rd png=doc/sh_core_layout.png
-(make layout does this after drawing the core).
-"""
+# Generates doc/sh_core_layout.png from the drawn core: make picture
+# (klayout -zz -r layout/render.py -rd gds=build/gds/sh_core.gds -rd png=doc/sh_core_layout.png).
 
 import os
 
 import pya
 
 PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
+SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
+HEIGHT = 900
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
@@ -21,5 +19,7 @@ view.set_config("text-visible", "false")
 view.max_hier()
 for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
-view.zoom_fit()
-view.save_image(png, 900, 900)
+box = view.active_cellview().cell.dbbox()
+view.zoom_box(box.enlarged(1.0, 1.0))
+width = int(HEIGHT * (box.width() + 2.0) / (box.height() + 2.0))
+view.save_image(png, width, HEIGHT)
