@@ -620,27 +620,28 @@ def sinks(canvas, o):
 
 # common-mode feedback
 
-SEGMENTS = 4
+SEGMENTS = 5
 
 
 def resistor_plan():
     """Segments of the CMFB resistors, left to right, as (bottom net, top net, body length).
 
     Every 250 um unit is SEGMENTS straight segments. The sense strings sit outside the reference strings,
-    and the lift units are split around the reference lift, so that each group's centre is the array's.
+    and the lift unit is split around the reference lift, so that each group's centre is the array's.
     """
     _, _, unit = SIZES["cmfb", "xrsp1"]
     _, _, shift = SIZES["cmfb", "xshifta"]
     seg, half = unit / SEGMENTS, shift / 2
 
-    def cut(prefix, start, end, units, size):
-        return [(a, b, size) for a, b in chain(prefix, start, end, units)]
+    def cut(prefix, start, end, segments, size):
+        return [(a, b, size) for a, b in chain(prefix, start, end, segments)]
 
-    left = [("VSS", "VSS", half)] + cut("SA", "DA", "NDA", 2, half)
+    left = [("VSS", "VSS", seg)] + cut("SA", "DA", "NDA", 2, half)
     left += cut("SP", "OUTP", "S", 4 * SEGMENTS, seg) + cut("RP", "VCM", "R", 4 * SEGMENTS, seg)
-    middle = cut("LA", "S", "LM", SEGMENTS, seg) + cut("RL", "R", "RL2", 2 * SEGMENTS, seg) + cut("LB", "LM", "L2", SEGMENTS, seg)
+    # an odd count per unit leaves the lift's middle node at the top of the array
+    middle = cut("LA", "S", "LM", SEGMENTS, seg) + cut("RL", "RL2", "R", 2 * SEGMENTS, seg) + cut("LB", "L2", "LM", SEGMENTS, seg)
     right = cut("RN", "R", "VCM", 4 * SEGMENTS, seg) + cut("SN", "S", "OUTN", 4 * SEGMENTS, seg)
-    right += cut("SB", "CMO", "DB", 2, half) + [("VSS", "VSS", half)]
+    right += cut("SB", "CMO", "DB", 2, half) + [("VSS", "VSS", seg)]
     return left + middle + right
 
 
@@ -655,23 +656,28 @@ def cmfb(canvas, top):
     x0 = -(len(plan) - 1) * pitch / 2
     body = top - 2.08 - max(size for _, _, size in plan)
     pads, span = resistors(canvas, x0, body, 0, plan, pitch)
-    c.span = span
-    # each pad drops on met1 to its net's track below the array
-    tracks = {"S": body - 2.8, "R": body - 3.4, "LM": body - 4.0, "VCM": body - 4.6}
-    c.tracks = tracks
+    c.span, c.body, c.plan = span, body, plan
     points = {}
     for (i, end), pad in pads.items():
         net = plan[i][0] if end == "bottom" else plan[i][1]
         points.setdefault(net, []).append((pad.cx, pad))
+    c.points = points
+    # the lift's middle node joins over the top heads
+    (xa, a), (xb, b) = points["LM"]
+    canvas.rect("m1", min(xa, xb) - 0.125, a.y1 - 0.3, max(xa, xb) + 0.125, a.y1)
+    # each pad of S, R and VCM drops on met1 to its net's track below the array
+    c.cap_x = {"sense": 24.6, "reference": 12.07}
+    reach = {"S": c.cap_x["sense"], "R": c.cap_x["reference"], "VCM": 10.9}
+    tracks = {"S": body - 2.8, "R": body - 3.4, "VCM": body - 4.0}
+    c.tracks = tracks
     for net, y in tracks.items():
-        xs = [x for x, _ in points[net]] + ([-20.0, 20.0] if net == "S" else [])
+        xs = [x for x, _ in points[net]] + [-reach[net], reach[net]]
         for x, pad in points[net]:
             canvas.rect("m1", x - 0.125, y - 0.15, x + 0.125, pad.y0 + 0.1)
             canvas.via("m1", "m2", x, y, turn=True)
         canvas.rect("m2", min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
-    c.body = body
-    c.points = points
-    amplifier_cm(canvas, c, body)
+    amplifier_cm(canvas, c, body + 0.6)
+    cm_capacitors(canvas, c)
     return c
 
 
@@ -753,41 +759,7 @@ def amplifier_cm(canvas, c, body):
     canvas.rect("nwell", -12.5, c.vdd - 0.5, 12.5, p_top + 0.7)
     c.pmos = pmos
     cm_routes(canvas, c, nmos, pmos)
-    cm_capacitors(canvas, c)
     return nmos
-
-
-def cm_capacitors(canvas, c):
-    """Sense and reference capacitors in a row below the amplifier, bypass capacitors beside its PMOS row."""
-    _, w, l = SIZES["cmfb", "xcsp"]
-    c.caps_top = c.vdd - 2.5
-    y = c.caps_top - l
-    c.caps_bottom = y
-    # p side: sense at the edge, reference inside; the n side is the mirror image
-    for mirrored in (False, True):
-        canvas.mirror = mirrored
-        sense, _ = mim(canvas, -28.0, y, w, l)
-        reference, _ = mim(canvas, -14.0, y, w, l)
-        # bottom plates widen to full-height strips: OUTP out to the left, VCM into the middle
-        canvas.rect("m3", -29.8, sense.y0, sense.x0 + 0.1, sense.y1)
-        canvas.rect("m3", reference.x1 - 0.1, reference.y0, 0.0, reference.y1)
-        # sense top plate to S
-        x = -20.0
-        route(canvas, [("m2", x, c.tracks["S"]), ("m4", x, c.tracks["S"]), ("m4", x, c.caps_top - 1.0)])
-        # the reference top plates meet R under the row
-        canvas.rect("m4", -13.0, y - 1.2, -4.0, y + 0.5)
-        # bypass capacitor beside the PMOS row: top plate DA, bottom plate NDA
-        _, bw, bl = SIZES["cmfb", "xbypa"]
-        top = c.ptap - 3.2
-        plate, _ = mim(canvas, -19.5, top - bl, bw, bl)
-        canvas.rect("m3", plate.x0, plate.y1 - 0.1, plate.x1, c.lines_a["NDA" if not mirrored else "CMO"] + 0.15)
-        canvas.via("m2", "m3", -17.0, c.lines_a["NDA" if not mirrored else "CMO"], 1.0, 0.3)
-        route(canvas, [("m2", -17.0 + 1.6, c.lines_a["DA" if not mirrored else "DB"]),
-                       ("m4", -17.0 + 1.6, c.lines_a["DA" if not mirrored else "DB"]), ("m4", -17.0 + 1.6, top - 1.0)])
-    canvas.mirror = False
-    canvas.rect("m4", -13.0, y - 1.2, 13.0, y - 0.8)
-    route(canvas, [("m2", -1.0, c.tracks["R"]), ("m4", -1.0, c.tracks["R"]), ("m4", -1.0, y - 1.0)])
-    route(canvas, [("m2", 1.0, c.tracks["VCM"]), ("m4", 1.0, c.tracks["VCM"]), ("m4", 1.0, c.caps_top - 0.6), ("m3", 1.0, c.caps_top - 0.6)])
 
 
 def cm_routes(canvas, c, nmos, pmos):
@@ -813,13 +785,13 @@ def cm_routes(canvas, c, nmos, pmos):
     route(canvas, [("m1", strap.cx, strap.cy), ("m3", strap.cx, strap.cy), ("m3", strap.cx, lines_b["VBP"]), ("m2", strap.cx, lines_b["VBP"])])
     for name in ("lift", "rlift"):
         strap = pmos[name].straps[0][1]
-        x = strap.x1 + 0.7 if name == "lift" else strap.x0 - 0.7
+        x = strap.x1 + 0.7
         canvas.rect("m1", min(x - 0.2, strap.x0), strap.y0, max(x + 0.2, strap.x1), strap.y1)
         route(canvas, [("m1", x, strap.cy), ("m3", x, strap.cy), ("m3", x, lines_b["PD"]), ("m2", x, lines_b["PD"])])
     canvas.rect("m2", -21.9, lines_b["PD"] - 0.15, 21.9, lines_b["PD"] + 0.15)
     canvas.rect("m2", pmos["source"].straps[0][1].cx - 0.2, lines_b["VBP"] - 0.15, -4.6, lines_b["VBP"] + 0.15)
-    canvas.rect("m2", 3.0, lines_b["VBN"] - 0.15, nmos["tail"].straps[0][1].cx + 0.2, lines_b["VBN"] + 0.15)
-    c.vbn_x, c.vbp_x = 3.225, -5.0
+    canvas.rect("m2", 0.4, lines_b["VBN"] - 0.15, nmos["tail"].straps[0][1].cx + 0.2, lines_b["VBN"] + 0.15)
+    c.vbn_x, c.vbp_x = 0.6, -5.0
 
     # drains of the PMOS row rise on met3 to the lines above the NMOS row
     source = pmos["source"]
@@ -849,6 +821,36 @@ def cm_routes(canvas, c, nmos, pmos):
 
 
 
+def cm_capacitors(canvas, c):
+    """Sense and reference capacitors over their own resistor strings, bypass capacitors beside the PMOS row."""
+    _, w, l = SIZES["cmfb", "xcsp"]
+    y = c.body + 25.0 - l / 2
+    c.caps = []
+    for mirrored in (False, True):
+        canvas.mirror = mirrored
+        sense, _ = mim(canvas, -c.cap_x["sense"] - w / 2, y, w, l)
+        reference, _ = mim(canvas, -c.cap_x["reference"] - w / 2, y, w, l)
+        # bottom plates widen: OUTP to a full-height strip at the side, VCM to a full-width strip below
+        canvas.rect("m3", -31.7, sense.y0, sense.x0 + 0.1, sense.y1)
+        canvas.rect("m3", reference.x0, reference.y0 - 1.4, reference.x1, reference.y0 + 0.1)
+        route(canvas, [("m2", -10.9, c.tracks["VCM"]), ("m3", -10.9, c.tracks["VCM"]), ("m3", -10.9, reference.y0 - 1.0)])
+        # top plates rise from their tracks on met4
+        for x, net in ((-c.cap_x["sense"], "S"), (-c.cap_x["reference"], "R")):
+            route(canvas, [("m2", x, c.tracks[net]), ("m4", x, c.tracks[net]), ("m4", x, y + 1.0)])
+        # bypass capacitor beside the PMOS row: top plate DA, bottom plate NDA
+        _, bw, bl = SIZES["cmfb", "xbypa"]
+        top = c.ptap - 3.2
+        plate, _ = mim(canvas, -19.5, top - bl, bw, bl)
+        canvas.rect("m3", plate.x0, plate.y1 - 0.1, plate.x1, c.lines_a["NDA" if not mirrored else "CMO"] + 0.15)
+        canvas.via("m2", "m3", -17.0, c.lines_a["NDA" if not mirrored else "CMO"], 1.0, 0.3)
+        route(canvas, [("m2", -17.0 + 1.6, c.lines_a["DA" if not mirrored else "DB"]),
+                       ("m4", -17.0 + 1.6, c.lines_a["DA" if not mirrored else "DB"]), ("m4", -17.0 + 1.6, top - 1.0)])
+        c.bypass_bottom = plate.y0
+        c.caps.append(sense)
+    canvas.mirror = False
+    c.caps_bottom = min(c.bypass_bottom, c.vdd - 0.5)
+
+
 # joining the blocks
 
 SPINE = 33.0
@@ -864,15 +866,15 @@ def join_blocks(canvas, band, risers, array, o, c):
         # output: band riser, then met4 across and down the side to the CMFB
         x = risers["out"].cx
         canvas.rect("m3", x - 0.2, below_band, x + 0.2, band.n_b)
-        route(canvas, [("m3", x, below_band), ("m4", x, below_band), ("m4", -outer, below_band), ("m4", -outer, c.caps_top - 3.0)])
-        # OUTP meets the CMFB sense string, the pull-down and the sense capacitor on met3
         y = c.nmos["pdp"].diff.y1 + 0.6
+        route(canvas, [("m3", x, below_band), ("m4", x, below_band), ("m4", -outer, below_band), ("m4", -outer, y)])
+        canvas.via("m3", "m4", -outer, c.caps[0].cy, 0.4, 2.0)
+        # OUTP meets the CMFB sense string and the pull-down on met3
         pad_x, pad = c.points["OUTP"][0]
         route(canvas, [("m4", -outer, y), ("m3", -outer, y), ("m3", -21.0, y), ("m1", -21.0, y)])
         canvas.rect("m1", -21.13, c.nmos["pdp"].diff.y1 - 0.1, -20.87, y)
         canvas.rect("m1", pad_x - 0.125, y, pad_x + 0.125, pad.y0 + 0.1)
         canvas.via("m1", "m3", pad_x, y, turn=True)
-        route(canvas, [("m4", -outer, c.caps_top - 3.0), ("m3", -outer, c.caps_top - 3.0), ("m3", -29.6, c.caps_top - 3.0)])
         # bottom plates: band riser down, then met2 under the top dummy to the level 1 track
         x = risers["b"].cx
         canvas.rect("m3", x - 0.2, below_band - 1.0, x + 0.2, band.n_b)
@@ -900,8 +902,8 @@ def join_blocks(canvas, band, risers, array, o, c):
         canvas.label("m4", key.upper(), 0.0, y)
 
     # bias lines from the amplifier down to the CMFB
-    route(canvas, [("m3", o.vbn_x, o.nmos_bias["xbpcn"].straps[0][1].cy), ("m4", o.vbn_x, o.nmos_bias["xbpcn"].straps[0][1].cy),
-                   ("m4", o.vbn_x, c.lines_b["VBN"]), ("m2", o.vbn_x, c.lines_b["VBN"])])
+    y = o.nmos_bias["xbpcn"].straps[0][1].cy
+    route(canvas, [("m3", o.vbn_x, y), ("m4", o.vbn_x, y), ("m4", c.vbn_x, y), ("m4", c.vbn_x, c.lines_b["VBN"]), ("m2", c.vbn_x, c.lines_b["VBN"])])
     route(canvas, [("m1", c.vbp_x, o.vbp.cy), ("m4", c.vbp_x, o.vbp.cy), ("m4", c.vbp_x, c.lines_b["VBP"]), ("m2", c.vbp_x, c.lines_b["VBP"])])
 
     # supplies: VSS spine on the left, VDD spine on the right
