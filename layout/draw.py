@@ -353,8 +353,13 @@ def tap(canvas, x0, y0, x1, y1, kind="p"):
 
 
 def dummy_mim(canvas, x, y, w, l, side):
-    """A cap_mim_m3_1 whose plates are joined through a tab on side ("left", "right", "top", "bottom"),
-    so that the extraction sees a shorted device."""
+    """A cap_mim_m3_1 whose plates are joined through a tab on side ("left", "right", "top", "bottom")
+    and tied to a substrate tap under it, so that the extraction sees a shorted device on VSS.
+
+    A dummy left floating gives ngspice a node with no DC path, and its operating point then fails
+    over to the transient fallback, which leaves the capacitively coupled top plates wherever the
+    source ramp put them.
+    """
     bottom, top = mim(canvas, x, y, w, l)
     cap = Box(x, y, x + w, y + l)
     if side in ("left", "right"):
@@ -368,4 +373,6 @@ def dummy_mim(canvas, x, y, w, l, side):
     canvas.box("m3", tab)
     canvas.box("m4", tab)
     canvas.via("m3", "m4", cx, cy)
+    tap(canvas, cx - 0.15, cy - 0.25, cx + 0.15, cy + 0.25, "p")
+    canvas.via("m1", "m3", cx, cy)
     return bottom
