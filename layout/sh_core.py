@@ -1,7 +1,6 @@
-import sys
 from pathlib import Path
 
-from draw import SD, Box, Canvas, chain, comb, dummy_mim, mim, mos, read_sizes, resistors, snap, tap
+from draw import SD, Canvas, chain, comb, dummy_mim, mim, mos, read_sizes, resistors, snap, tap
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = read_sizes(ROOT / "spice" / name for name in ("ota.spice", "cmfb.spice", "tg.spice", "flip.spice", "sh_core.spice"))
@@ -89,7 +88,7 @@ def gate_drop(canvas, band, strap, net):
     canvas.via("m2", "m3", strap.cx, line, turn=True)
 
 
-def connector(canvas, band, x, levels, low=None, high=None):
+def connector(canvas, band, x, levels):
     """A met3 riser at x joining the band's a (met1) and b (met2) buses on the levels given."""
     for level in levels:
         for y in ((band.n_a, band.p_a) if level == "a" else (band.n_b, band.p_b)):
@@ -97,9 +96,7 @@ def connector(canvas, band, x, levels, low=None, high=None):
                 canvas.via("m1", "m3", x, y, turn=True)
             else:
                 canvas.via("m2", "m3", x, y, turn=True)
-    y0 = min(band.n_b, low if low is not None else band.n_b)
-    y1 = max(band.p_b, high if high is not None else band.p_b)
-    return canvas.rect("m3", x - 0.2, y0, x + 0.2, y1)
+    return canvas.rect("m3", x - 0.2, band.n_b, x + 0.2, band.p_b)
 
 
 def bus(canvas, devices, net, level, band, reach=()):
@@ -127,7 +124,6 @@ def switch_half(canvas, band, side):
     gap = 0.9
     x = -1.5
     exits = {"out": x}
-    s4 = tg_width("tg_s4") / 2
     x -= gap
 
     def place(subckt):
@@ -215,7 +211,6 @@ class Array:
         self.ring_x = self.col1 - self.gap - self.ring
         self.y1 = self.row1 - 0.14 - 0.65
         self.y2 = self.row2 + l + 0.14 + 0.65
-        self.between = (self.col1 + w + self.col2) / 2
         self.corner = self.col1 - self.gap / 2
 
 
@@ -292,10 +287,6 @@ def land(canvas, top_layer, x, strap):
     canvas.via("m1", top_layer, x, strap.cy, turn=True)
 
 
-def riser(canvas, x, y0, y1, layer="m3", width=0.4):
-    return canvas.rect(layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
-
-
 def route(canvas, points, width=0.4):
     """A path of (layer, x, y) points; a change of layer at one point places a via stack there."""
     order = ["m1", "m2", "m3", "m4", "m5"]
@@ -316,10 +307,6 @@ def diode(canvas, device, net):
         canvas.via("m1", "m2", x, y)
         canvas.wire("m2", [(x, y), (x, strap.cy), (near, strap.cy)], 0.26)
         canvas.via("m1", "m2", near, strap.cy, turn=True)
-
-
-def stack(canvas, low, high, x, y):
-    canvas.via(low, high, x, y)
 
 
 class Ota:
@@ -470,7 +457,6 @@ def miller(canvas, o):
     canvas.rect("m3", plate.x1 - 0.5, plate.y0, x_res + 0.3, plate.y1)
     # top plate to the sink gate strap
     strap = o.cmc
-    x_land = -(o.sink_row.columns[5][1] + SD / 2 + finger("ota", "xsinkp")[2] / 2)
     x_land = o.sink_row.columns[2][1] + SD / 2 + finger("ota", "xsinkp")[2] / 2
     canvas.rect("m4", top.x0, strap.cy - 0.2, top.x1, top.y0 + 0.5)
     canvas.wire("m4", [(top.x1, strap.cy), (x_land, strap.cy)], 0.4)
@@ -522,7 +508,7 @@ def half_cascodes(canvas, o, mirrored=False):
     o.ncas_taps = ncas.taps
 
 
-def placed(canvas, subckt, name, column, at, x_column, y, columns, gates, strap):
+def placed(canvas, subckt, name, column, x_column, y, columns, gates, strap):
     """A small device placed so that its column number column sits at x_column."""
     _, w, l, _ = finger(subckt, name)
     x0 = x_column - SD / 2 - column * (l + SD)
@@ -537,14 +523,14 @@ def bias_devices(canvas, o):
     x_vbnc, x_pfb, x_vbpc = -6.0, 0.0, 7.8
     w = {name: finger("ota", name)[1] for name in ("xbncn", "xfoldbias", "xbpcn")}
     pmos = {
-        "xbncp": placed(canvas, "ota", "xbncp", 1, None, x_vbnc, o.pmos_y, ["VDD", "VBNC", "VDD"], ["VBP"] * 2, "bottom"),
-        "xfoldref": placed(canvas, "ota", "xfoldref", 1, None, x_pfb, o.pmos_y, ["VDD", "PFB", "VDD"], ["PFB"] * 2, "bottom"),
-        "xbpcp": placed(canvas, "ota", "xbpcp", 1, None, x_vbpc, o.pmos_y, ["VDD", "VBPC"], ["VBPC"], "bottom"),
+        "xbncp": placed(canvas, "ota", "xbncp", 1, x_vbnc, o.pmos_y, ["VDD", "VBNC", "VDD"], ["VBP"] * 2, "bottom"),
+        "xfoldref": placed(canvas, "ota", "xfoldref", 1, x_pfb, o.pmos_y, ["VDD", "PFB", "VDD"], ["PFB"] * 2, "bottom"),
+        "xbpcp": placed(canvas, "ota", "xbpcp", 1, x_vbpc, o.pmos_y, ["VDD", "VBPC"], ["VBPC"], "bottom"),
     }
     nmos = {
-        "xbncn": placed(canvas, "ota", "xbncn", 1, None, x_vbnc, o.nmos_top - w["xbncn"], ["VSS", "VBNC"], ["VBNC"], "top"),
-        "xfoldbias": placed(canvas, "ota", "xfoldbias", 1, None, x_pfb, o.nmos_top - w["xfoldbias"], ["VSS", "PFB"], ["VBN"], "top"),
-        "xbpcn": placed(canvas, "ota", "xbpcn", 1, None, x_vbpc, o.nmos_top - w["xbpcn"], ["VSS", "VBPC"], ["VBN"], "top"),
+        "xbncn": placed(canvas, "ota", "xbncn", 1, x_vbnc, o.nmos_top - w["xbncn"], ["VSS", "VBNC"], ["VBNC"], "top"),
+        "xfoldbias": placed(canvas, "ota", "xfoldbias", 1, x_pfb, o.nmos_top - w["xfoldbias"], ["VSS", "PFB"], ["VBN"], "top"),
+        "xbpcn": placed(canvas, "ota", "xbpcn", 1, x_vbpc, o.nmos_top - w["xbpcn"], ["VSS", "VBPC"], ["VBN"], "top"),
     }
     # supply of the PMOS side to the well tap above
     vdd = o.pmos_top + 0.6
@@ -681,10 +667,6 @@ def cmfb(canvas, top):
     return c
 
 
-def pad_at(c, net, index=0):
-    return c.points[net][index][1]
-
-
 def amplifier_cm(canvas, c, body):
     """Error amplifier, lifts and output pull-downs below the resistor array.
 
@@ -702,13 +684,13 @@ def amplifier_cm(canvas, c, body):
     nmos["pair"] = device(canvas, -width / 2, n_top - pair_w, "cmfb", "xeas", ["DA", "ET", "DB", "ET", "DA"], ["S", "R", "R", "S"],
                           strap="bottom", taps=(False, False))
     w = finger("cmfb", "xeatail")[1]
-    nmos["tail"] = placed(canvas, "cmfb", "xeatail", 0, None, 7.5, n_top - w, ["ET", "VSS"], ["VBN"], "bottom")
+    nmos["tail"] = placed(canvas, "cmfb", "xeatail", 0, 7.5, n_top - w, ["ET", "VSS"], ["VBN"], "bottom")
     w = finger("cmfb", "xdiode")[1]
-    nmos["mirror"] = placed(canvas, "cmfb", "xdiode", 0, None, -13.0, n_top - w, ["NDA", "VSS", "CMO"], ["NDA", "NDA"], "bottom")
+    nmos["mirror"] = placed(canvas, "cmfb", "xdiode", 0, -13.0, n_top - w, ["NDA", "VSS", "CMO"], ["NDA", "NDA"], "bottom")
     w = finger("sh_core", "xpdp")[1]
-    nmos["pdp"] = placed(canvas, "sh_core", "xpdp", 0, None, -21.0, n_top - w, ["OUTP", "VSS"], ["PD"], "bottom")
+    nmos["pdp"] = placed(canvas, "sh_core", "xpdp", 0, -21.0, n_top - w, ["OUTP", "VSS"], ["PD"], "bottom")
     canvas.mirror = True
-    nmos["pdn"] = placed(canvas, "sh_core", "xpdn", 0, None, -21.0, n_top - w, ["OUTN", "VSS"], ["PD"], "bottom")
+    nmos["pdn"] = placed(canvas, "sh_core", "xpdn", 0, -21.0, n_top - w, ["OUTN", "VSS"], ["PD"], "bottom")
     canvas.mirror = False
     for name, net in (("mirror", "NDA"), ("mirror", "CMO")):
         comb(canvas, nmos[name], net, "top", "m2", lines_a[net], 0.3)
@@ -746,10 +728,10 @@ def amplifier_cm(canvas, c, body):
     p_top = c.ptap - 6.4
     w = finger("cmfb", "xeasrca")[1]
     pmos = {}
-    pmos["source"] = placed(canvas, "cmfb", "xeasrca", 0, None, -10.0, p_top - w, ["DA", "VDD", "DB"], ["VBP", "VBP"], "top")
+    pmos["source"] = placed(canvas, "cmfb", "xeasrca", 0, -10.0, p_top - w, ["DA", "VDD", "DB"], ["VBP", "VBP"], "top")
     w = finger("cmfb", "xlift")[1]
-    pmos["lift"] = placed(canvas, "cmfb", "xlift", 1, None, c.points["L2"][0][0], p_top - w, ["VDD", "L2", "VDD"], ["PD", "PD"], "top")
-    pmos["rlift"] = placed(canvas, "cmfb", "xrlift", 1, None, c.points["RL2"][0][0], p_top - w, ["VDD", "RL2", "VDD"], ["PD", "PD"], "top")
+    pmos["lift"] = placed(canvas, "cmfb", "xlift", 1, c.points["L2"][0][0], p_top - w, ["VDD", "L2", "VDD"], ["PD", "PD"], "top")
+    pmos["rlift"] = placed(canvas, "cmfb", "xrlift", 1, c.points["RL2"][0][0], p_top - w, ["VDD", "RL2", "VDD"], ["PD", "PD"], "top")
     c.p_bottom = p_top - max(finger("cmfb", name)[1] for name in ("xeasrca", "xlift"))
     c.vdd = c.p_bottom - 0.7
     strip = tap(canvas, -12.0, c.vdd - 0.145, 12.0, c.vdd + 0.145, "n")
@@ -817,8 +799,6 @@ def cm_routes(canvas, c, nmos, pmos):
         device = nmos["pair"] if net in ("DA", "DB") else nmos["mirror"]
         xs += device.xs(net)
         canvas.rect("m2", min(xs) - 0.2, c.lines_a[net] - 0.15, max(xs) + 0.2, c.lines_a[net] + 0.15)
-
-
 
 
 def cm_capacitors(canvas, c):
