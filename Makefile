@@ -1,13 +1,13 @@
 PYTHON ?= python3
 CONFIG := signoff/hohold.toml
 
-.PHONY: typ bist test pytest signoff gmid logic clean crossings corners mc resolution
+.PHONY: typ bist test pytest signoff gmid logic clean crossings corners mc resolution layout post picture
 
-typ: logic
+typ: logic build/gds/sh_core.gds
 	signoff sim $(CONFIG) settle --corner tt
 	signoff sim $(CONFIG) thd --corner tt
 
-bist: logic
+bist: logic build/gds/sh_core.gds
 	signoff sim $(CONFIG) bist --corner tt
 
 test: pytest signoff
@@ -57,7 +57,7 @@ printf 'command = signoff sim %s --out %s\nstarted = %s\nended = %s\nstatus = %s
   "$(2)" "$(1)" "$$started" "$$(date -u +%Y-%m-%dT%H:%M:%SZ)" "$$status" > $(1)/record.txt
 endef
 
-crossings: logic
+crossings: logic build/gds/sh_core.gds
 	mkdir -p $(RECORD)/crossings
 	for corner in $(CROSSING_CORNERS); do \
 	  $(call record_run,$(RECORD)/crossings/$$corner,$(UNIT_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(SIM_JOBS)); \
@@ -65,7 +65,7 @@ crossings: logic
 	$(PYTHON) tools/record.py crossings --config $(UNIT_CONFIG) --runs $(RECORD)/crossings \
 	  --plan "$(CROSSING_PLAN)" --corners "$(CROSSINGS)" --out doc/crossings.rst
 
-corners: logic
+corners: logic build/gds/sh_core.gds
 	mkdir -p $(RECORD)/corners
 	for corner in $(CORNER_CORNERS); do \
 	  $(call record_run,$(RECORD)/corners/$$corner,$(CONFIG) $(CORNER_BENCHES) --corner $$corner --samples 0 -j $(SIM_JOBS)); \
@@ -73,7 +73,7 @@ corners: logic
 	$(PYTHON) tools/record.py corners --config $(CONFIG) --runs $(RECORD)/corners \
 	  --plan "$(CORNER_PLAN)" --corners "$(CORNERS)" --out doc/corners.rst
 
-mc: logic
+mc: logic build/gds/sh_core.gds
 	mkdir -p $(RECORD)/mismatch
 	for run in $(MISMATCH_RUNS); do \
 	  bench=$${run%%:*}; samples=$${run##*:}; \
@@ -82,8 +82,22 @@ mc: logic
 	$(PYTHON) tools/record.py mismatch --config $(CONFIG) --runs $(RECORD)/mismatch \
 	  --plan "$(MISMATCH_PLAN)" --out doc/mismatch.rst
 
-resolution:
+resolution: build/gds/sh_core.gds
 	mkdir -p $(RECORD)/resolution
 	$(call record_run,$(RECORD)/resolution/ci,$(CONFIG) settle wake --corner slow -j $(SIM_JOBS))
 	$(call record_run,$(RECORD)/resolution/fine,$(RESOLUTION_CONFIG) settle wake --corner slow -j $(SIM_JOBS))
 	$(PYTHON) tools/record.py resolution --runs $(RECORD)/resolution
+
+layout: build/gds/sh_core.gds
+	signoff run signoff/sh_core.toml
+
+post: logic build/gds/sh_core.gds
+	signoff run signoff/hohold.toml
+
+build/gds/sh_core.gds: layout/sh_core.py layout/draw.py spice/sh_core.spice spice/ota.spice spice/cmfb.spice spice/flip.spice spice/tg.spice
+	$(PYTHON) layout/sh_core.py
+
+signoff: build/gds/sh_core.gds
+
+picture: build/gds/sh_core.gds
+	klayout -zz -r layout/render.py -rd gds=build/gds/sh_core.gds -rd png=doc/sh_core_layout.png
