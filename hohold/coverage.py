@@ -2,6 +2,9 @@
 
 Each fault is planted in a copy of the transistor netlist that signoff hands
 over, the bist deck is run on it, and the run stops at the first latched FAIL.
+When that netlist holds the extracted core, which is flat, each switch device
+is found by the nets on its terminals, all its fingers together, and each
+hold capacitor by the unit capacitors between its plates.
 The fault models follow A common-mode BIST technique for fully-differential
 sample-and-hold circuits, section 4: 100 ohm shorts between gate and drain,
 gate and source, drain and source; drain, source and gate opens as 100 Mohm in
@@ -55,6 +58,16 @@ class Fault:
     device: str = ""
 
 
+@dataclasses.dataclass(frozen=True)
+class Device:
+    """A switch device in sh_core's nets: drain A, source B, its gate, model and width."""
+    drain: str
+    gate: str
+    source: str
+    model: str
+    width: float
+
+
 def subcircuits(netlist):
     """Map each subcircuit name to the list of its lines, .subckt to .ends."""
     blocks = {}
@@ -88,7 +101,9 @@ def fault_list(netlist):
     """Every fault of the list, in a fixed order."""
     blocks = subcircuits(netlist)
     if "flip" not in blocks:
-        raise CoverageError("the netlist has no subcircuit flip")
+        if not is_extracted(blocks):
+            raise CoverageError("the netlist has neither the subcircuit flip nor an extracted sh_core")
+        return extracted_fault_list(blocks)
     flip = blocks["flip"]
     faults = []
     for switch in SWITCHES:
@@ -108,6 +123,147 @@ def fault_list(netlist):
         for kind in CAPACITOR_FAULTS:
             faults.append(Fault(f"hold_{side}.{kind}", kind, side))
     return faults
+
+
+def is_extracted(blocks):
+    """True when sh_core is defined flat, as extraction leaves it."""
+    core = blocks.get("sh_core")
+    return core is not None and not any(line.split()[:1] == ["xflip"] for line in core)
+
+
+def network(source=ROOT / "spice"):
+    """The switches and hold capacitors of the schematic, named by the nets of sh_core.
+
+    A port of flip takes the name of the sh_core net on it, and a net inside
+    flip becomes xflip_NET, as extraction names it. Names compare in lower case,
+    since extraction keeps the case of ports only.
+    """
+    blocks = subcircuits("\n".join((source / name).read_text()
+                                    for name in ("tg.spice", "flip.spice", "sh_core.spice")))
+    core = blocks["sh_core"]
+    ports = blocks["flip"][0].split()[2:]
+    nets = core[find_line(core, "xflip")].split()[1:-1]
+    if len(nets) != len(ports):
+        raise CoverageError("xflip in sh_core does not connect every port of flip")
+    rename = {port.lower(): net.lower() for port, net in zip(ports, nets)}
+
+    def net_of(name):
+        return rename.get(name.lower(), f"xflip_{name.lower()}")
+
+    flip = blocks["flip"]
+    switches = {}
+    for switch in SWITCHES:
+        words = flip[find_line(flip, switch)].split()
+        model = words[-1]
+        gate_ports = words[1:-1]
+        gate_block = blocks[model]
+        inside = dict(zip(gate_block[0].split()[2:], (net_of(port) for port in gate_ports)))
+        switches[switch] = {}
+        for line in gate_block[1:]:
+            device = line.split()
+            if line[:1].lower() != "x" or "fet" not in instance_model(line):
+                continue
+            width = float(re.search(r"\bw=([0-9.eE+-]+)", line).group(1))
+            switches[switch][device[0]] = Device(inside[device[1]], inside[device[2]], inside[device[3]],
+                                                 instance_model(line), width)
+    plates = {}
+    for side, units in SIDES.items():
+        words = flip[find_line(flip, units[0])].split()
+        plates[side] = (net_of(words[1]), net_of(words[2]), len(units))
+    return switches, plates
+
+
+def fingers(core, device):
+    """Indices of the extracted lines that make up one schematic device."""
+    found = []
+    for index, line in enumerate(core):
+        words = [word.lower() for word in line.split()]
+        if len(words) < 6 or not words[0].startswith("x") or instance_model(line) != device.model:
+            continue
+        if words[2] == device.gate and {words[1], words[3]} == {device.drain, device.source}:
+            found.append(index)
+    width = sum(float(re.search(r"\bw=([0-9.eE+-]+)", core[index]).group(1)) for index in found)
+    if not found or abs(width - device.width) > 1e-3 * device.width:
+        raise CoverageError(f"the extracted core holds {width:g} um of {device.model} from {device.drain} "
+                            f"to {device.source} under {device.gate}, not the schematic's {device.width:g} um")
+    return found
+
+
+def units(core, top, bottom, count):
+    """Indices of the extracted unit capacitors between the two plates."""
+    found = [index for index, line in enumerate(core)
+             if "cap_mim" in line and {word.lower() for word in line.split()[1:3]} == {top, bottom}]
+    if len(found) != count:
+        raise CoverageError(f"the extracted core holds {len(found)} unit capacitors from {top} to {bottom}, "
+                            f"not the schematic's {count}")
+    return found
+
+
+def extracted_fault_list(blocks):
+    core = blocks["sh_core"]
+    switches, plates = network()
+    faults = []
+    for switch in SWITCHES:
+        for name, device in switches[switch].items():
+            fingers(core, device)
+            for kind in TRANSISTOR_FAULTS:
+                faults.append(Fault(f"{switch}.{name}.{kind}", kind, switch, name))
+    for side in SIDES:
+        units(core, *plates[side])
+        for kind in CAPACITOR_FAULTS:
+            faults.append(Fault(f"hold_{side}.{kind}", kind, side))
+    return faults
+
+
+def spelled(line, net):
+    """The net as the line spells it."""
+    return next(word for word in line.split() if word.lower() == net)
+
+
+def plant_extracted(blocks, fault):
+    core = list(blocks["sh_core"])
+    switches, plates = network()
+    added = []
+    if fault.kind in TRANSISTOR_FAULTS:
+        device = switches[fault.instance][fault.device]
+        rows = fingers(core, device)
+        first = core[rows[0]]
+        drain, gate, source = (spelled(first, net) for net in (device.drain, device.gate, device.source))
+        if fault.kind == "short_gd":
+            added.append(f"rfault {gate} {drain} {SHORT_OHMS}")
+        elif fault.kind == "short_gs":
+            added.append(f"rfault {gate} {source} {SHORT_OHMS}")
+        elif fault.kind == "short_ds":
+            added.append(f"rfault {drain} {source} {SHORT_OHMS}")
+        elif fault.kind in ("open_d", "open_s", "open_g"):
+            end = {"open_d": drain, "open_s": source, "open_g": gate}[fault.kind]
+            for row in rows:
+                words = core[row].split()
+                positions = (2,) if fault.kind == "open_g" else (1, 3)
+                for position in positions:
+                    if words[position].lower() == end.lower():
+                        words[position] = "fault_open"
+                core[row] = " ".join(words)
+            ground = "0" if fault.kind == "open_g" else end
+            added += [f"rfault fault_open {ground} {OPEN_OHMS}", f"cfault fault_open {ground} {OPEN_FARADS}"]
+        else:
+            raise CoverageError(f"unknown transistor fault {fault.kind}")
+    else:
+        top, bottom, count = plates[fault.instance]
+        rows = units(core, top, bottom, count)
+        if fault.kind == "short":
+            words = core[rows[0]].split()
+            added.append(f"rfault {words[1]} {words[2]} {SHORT_OHMS}")
+        else:
+            scale = math.sqrt(0.7 if fault.kind == "low" else 1.3)
+            for row in rows:
+                core[row] = re.sub(r"\b([wl])=([0-9.eE+-]+)",
+                                   lambda match: f"{match.group(1)}={float(match.group(2)) * scale:.4f}",
+                                   core[row])
+    core[-1:-1] = added
+    blocks = dict(blocks)
+    blocks["sh_core"] = core
+    return blocks
 
 
 def plant_transistor(blocks, fault):
@@ -166,13 +322,28 @@ def plant_capacitor(blocks, fault):
 
 
 def plant(netlist, fault):
-    """The netlist with one fault planted; other subcircuits are unchanged."""
+    """The netlist with one fault planted; all else is unchanged."""
     blocks = subcircuits(netlist)
-    if fault.kind in TRANSISTOR_FAULTS:
+    if "flip" not in blocks and is_extracted(blocks):
+        blocks = plant_extracted(blocks, fault)
+    elif fault.kind in TRANSISTOR_FAULTS:
         blocks = plant_transistor(blocks, fault)
     else:
         blocks = plant_capacitor(blocks, fault)
-    return "\n".join("\n".join(block) for block in blocks.values()) + "\n"
+    lines = []
+    current = None
+    for line in netlist.splitlines():
+        words = line.split()
+        if current is None and words and words[0].lower() == ".subckt":
+            current = words[1]
+            lines += blocks.pop(current)
+        elif current is None:
+            lines.append(line)
+        elif words and words[0].lower() == ".ends":
+            current = None
+    for block in blocks.values():
+        lines += block
+    return "\n".join(lines) + "\n"
 
 
 def standard_cell():
@@ -263,6 +434,9 @@ def main(argv=None):
 
     try:
         faults = fault_list(netlist)
+        blocks = subcircuits(netlist)
+        where = "the extracted core" if "flip" not in blocks and is_extracted(blocks) else "the schematic"
+        print(f"faults are planted in {where}")
         if run(folder / "fault_free", header, netlist, vdd):
             raise CoverageError("the fault-free macro fails its self-test, so no fault can be judged")
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:

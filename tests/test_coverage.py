@@ -86,6 +86,68 @@ def test_capacitor_faults_scale_area_by_thirty_percent():
     assert "rfault XN BN 100" in shorted
 
 
+PORTS = "VDD VSS INP INN VTCM OUTP OUTN OAP OAN CMO CMC VCMI VCM VBN VBP PD P1N P1NB P1T P1TB P1 P1B P1E P1EB P2 P2B"
+
+
+def extracted_core():
+    """A flat sh_core as extraction leaves it: ports in capitals, inner nets in lower case,
+    each switch device in two fingers of opposite orientation, parasitics beside them."""
+    switches, plates = coverage.network()
+    ports = {port.lower(): port for port in PORTS.split()}
+    lines = [f".subckt sh_core {PORTS}"]
+    count = 0
+    for devices in switches.values():
+        for device in devices.values():
+            drain, gate, source = (ports.get(net, net) for net in (device.drain, device.gate, device.source))
+            body = "VSS" if "nfet" in device.model else "VDD"
+            for first, second in ((drain, source), (source, drain)):
+                lines.append(f"X{count} {first} {gate} {second} {body} {device.model} w={device.width / 2:g} l=0.15")
+                count += 1
+    for top, bottom, units in plates.values():
+        for _ in range(units):
+            lines.append(f"X{count} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03")
+            count += 1
+    lines += ["X900 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=2 w=11.03", "C0 xflip_bp VSS 1.5f", ".ends"]
+    return "* sh_core, extracted\n" + "\n".join(lines) + "\n"
+
+
+def test_extracted_core_gives_the_schematic_fault_list():
+    extracted = coverage.fault_list(extracted_core())
+    schematic = coverage.fault_list(NETLIST)
+    assert [fault.name for fault in extracted] == [fault.name for fault in schematic]
+
+
+def test_extracted_open_rewires_every_finger_at_the_named_end():
+    planted = coverage.plant(extracted_core(), coverage.Fault("a", "open_s", "xs4", "xp"))
+    assert planted.startswith("* sh_core, extracted")
+    core = block_of(planted, "sh_core")
+    rewired = [line.split()[1:4] for line in core if line.startswith("X") and "fault_open" in line]
+    assert rewired == [["OUTP", "P1B", "fault_open"], ["fault_open", "P1B", "OUTP"]]
+    assert "rfault fault_open OUTN 100meg" in core
+    gate = block_of(coverage.plant(extracted_core(), coverage.Fault("b", "open_g", "xs1np", "xn")), "sh_core")
+    assert sum(line.split()[2:3] == ["fault_open"] for line in gate) == 2
+    assert "cfault fault_open 0 10f" in gate
+
+
+def test_extracted_shorts_and_capacitors_use_the_extracted_nets():
+    short = block_of(coverage.plant(extracted_core(), coverage.Fault("c", "short_gd", "xs3p", "xp")), "sh_core")
+    assert "rfault P2B xflip_bp 100" in short
+    low = block_of(coverage.plant(extracted_core(), coverage.Fault("d", "low", "n")), "sh_core")
+    scaled = [line for line in low if "w=9.2284" in line]
+    assert len(scaled) == 4 and all(line.split()[1:3] == ["xn", "xflip_bn"] for line in scaled)
+    assert "X900 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=2 w=11.03" in low
+
+
+def test_extracted_core_with_a_finger_missing_is_refused():
+    core = extracted_core().splitlines()
+    missing = "\n".join(line for line in core if not line.startswith("X1 ")) + "\n"
+    with pytest.raises(coverage.CoverageError, match="not the schematic's"):
+        coverage.fault_list(missing)
+    extra = extracted_core().replace(".ends", "X901 xp xflip_bp sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03\n.ends")
+    with pytest.raises(coverage.CoverageError, match="unit capacitors"):
+        coverage.fault_list(extra)
+
+
 def record(fail_at=None, pass_level=1.8):
     time = np.linspace(0, 7e-6, 701)
     start = np.where(time > 0.333e-6, 1.8, 0.0)
