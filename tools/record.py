@@ -372,16 +372,18 @@ def resolution(runs_folder):
     runs = runs_in(runs_folder)
     if set(runs) != {"ci", "fine"}:
         raise RecordError(f"{runs_folder} must hold the runs ci and fine, and holds {', '.join(sorted(runs)) or 'none'}")
-    print(f"{'bench':8} {'figure':12} {'ci':>14} {'fine':>14}")
+    print(f"{'bench':8} {'run':16} {'figure':12} {'ci':>14} {'fine':>14}")
     for bench in ("settle", "wake"):
-        found = {}
-        for key, run in runs.items():
-            folders = bench_folders(run, bench)
-            if len(folders) != 1:
-                raise RecordError(f"{run.folder} holds {len(folders)} runs of {bench}, not one")
-            found[key] = figures(folders[0])
-        for name in sorted(set(found["ci"]) | set(found["fine"])):
-            print(f"{bench:8} {name:12} {found['ci'].get(name, 'missing'):>14} {found['fine'].get(name, 'missing'):>14}")
+        folders = {key: {folder.name: folder for folder in bench_folders(run, bench)} for key, run in runs.items()}
+        # the ci run may hold more corners of a bench (rows at another supply); the ones that both hold are compared
+        shared = sorted(set(folders["ci"]) & set(folders["fine"]))
+        if not shared:
+            raise RecordError(f"the runs ci and fine hold no run of {bench} at the same corner")
+        for name in shared:
+            found = {key: figures(folders[key][name]) for key in runs}
+            for figure in sorted(set(found["ci"]) | set(found["fine"])):
+                print(f"{bench:8} {name:16} {figure:12} {found['ci'].get(figure, 'missing'):>14} "
+                      f"{found['fine'].get(figure, 'missing'):>14}")
     for key, run in runs.items():
         print(f"{key}: {run.command} (started {run.started}, exit status {run.status})")
     return 1 if any(run.status != 0 for run in runs.values()) else 0
