@@ -111,7 +111,7 @@ The plan of hohold was reviewed before design work by reviewers who had no part 
      - The loops close inside sh_core. Once the core is drawn, a bench that instantiates ota, cmfb or flip to place a loop probe stays on a schematic without the wiring of the folding nodes.
      - serious
      - sh_core brings out loop-break ports, the OTA outputs apart from the feedback and load nodes (OAP, OAN) and the CMFB output apart from the sink gates (CMO). The top level ties them, and the stability bench opens them with its probes. Every bench instantiates sh_core.
-     - stability bench (rows stability_dm and stability_cm), on the extracted core once it is drawn
+     - stability bench (rows stability_dm and stability_cm), which instantiates the extracted core in every signoff run of the macro
    * - R21
      - The lift dividers draw (VDD - VCM)/R out of the VCM pin, 1.4 uA for each 1 Mohm divider at 1.98 V with the resistors low, and that load steps when PD or TM changes, while the port was described as carrying no switched load.
      - minor
