@@ -125,6 +125,12 @@ def fault_list(netlist):
     return faults
 
 
+def short(kind, drain, gate, source):
+    """The 100 ohm resistor of a short between two terminals."""
+    ends = {"short_gd": (gate, drain), "short_gs": (gate, source), "short_ds": (drain, source)}[kind]
+    return f"rfault {ends[0]} {ends[1]} {SHORT_OHMS}"
+
+
 def is_extracted(blocks):
     """True when sh_core is defined flat, as extraction leaves it."""
     core = blocks.get("sh_core")
@@ -229,12 +235,8 @@ def plant_extracted(blocks, fault):
         rows = fingers(core, device)
         first = core[rows[0]]
         drain, gate, source = (spelled(first, net) for net in (device.drain, device.gate, device.source))
-        if fault.kind == "short_gd":
-            added.append(f"rfault {gate} {drain} {SHORT_OHMS}")
-        elif fault.kind == "short_gs":
-            added.append(f"rfault {gate} {source} {SHORT_OHMS}")
-        elif fault.kind == "short_ds":
-            added.append(f"rfault {drain} {source} {SHORT_OHMS}")
+        if fault.kind.startswith("short_"):
+            added.append(short(fault.kind, drain, gate, source))
         elif fault.kind in ("open_d", "open_s", "open_g"):
             end = {"open_d": drain, "open_s": source, "open_g": gate}[fault.kind]
             for row in rows:
@@ -279,12 +281,8 @@ def plant_transistor(blocks, fault):
     words = gate_block[row].split()
     drain, gate, source, body = words[1:5]
     added = []
-    if fault.kind == "short_gd":
-        added.append(f"rfault {gate} {drain} {SHORT_OHMS}")
-    elif fault.kind == "short_gs":
-        added.append(f"rfault {gate} {source} {SHORT_OHMS}")
-    elif fault.kind == "short_ds":
-        added.append(f"rfault {drain} {source} {SHORT_OHMS}")
+    if fault.kind.startswith("short_"):
+        added.append(short(fault.kind, drain, gate, source))
     elif fault.kind in ("open_d", "open_s"):
         position = 1 if fault.kind == "open_d" else 3
         end = words[position]
