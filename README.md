@@ -1,57 +1,128 @@
 # hohold
 
-hohold is a fully differential flip-around sample-and-hold macro for SKY130, the input stage of a 10-bit telemetry ADC. It samples a 1.4 Vpp differential input at 5 MS/s with bottom-plate sampling on two 1 pF MIM hold capacitors, and in the hold phase flips the capacitors around a folded-cascode OTA to drive a 1 pF load on each output. It runs from 1.62 to 1.98 V over -20 to 105 C, has a power-down pin, and carries a common-mode self-test: a switched PMOS divider applies two common-mode levels to both inputs, and an analyzer latches FAIL whenever the outputs leave a window around the desired common mode or move apart.
+hohold is a fully differential flip-around sample-and-hold macro for SKY130, the input stage of a 10-bit telemetry ADC. It samples a 1.4 Vpp differential input at 5 MS/s with bottom-plate sampling on two 1 pF MIM hold capacitors, and in the hold phase flips the capacitors around a folded-cascode OTA to drive a 1 pF load on each output. The output common mode is the VCM input, 0.8 V from the ADC's reference. The macro runs from 1.62 to 1.98 V over -20 to 105 C, has a power-down pin, and carries a common-mode self-test: a switched PMOS divider applies two common-mode levels to both inputs, and an analyzer latches FAIL whenever the outputs leave a window around VCM or move apart.
 
 ```
  VTCM ───S1t (p1·TM)──┐
                       │          Cs 1 pF
- INP ────S1n (p1·/TM)─┴──┬────────┤├────────┬───── OTA in-      CMFB senses OUTP, OUTN
-                         │                  │                   against 13/18 VDD
-                         └─S3 (p2)─┐        └─S2 (p1e)── VCMI
+ INP ────S1n (p1·/TM)─┴──┬────────┤├────────┬───── OTA in-      CMFB compares OUTP and OUTN,
+                         │                  │                   lifted halfway to VDD, with
+                         └─S3 (p2)─┐        └─S2 (p1e)── VCMI   VCM lifted by the same divider
                                    │
  OTA out+ ─────────────────────────┴───────────────── OUTP ──► 1 pF
                                                         │
             S4 (p1) shorts OUTP to OUTN      STMO (TM)  └──► analyzer ──► FAIL
+                                                             window centred on VCM
 
- The n side mirrors the p side.
+ The n side mirrors the p side. VCM feeds the CMFB and the analyzer.
 ```
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone with an empty HOME, whose `signoff run signoff/hohold.toml` on the schematic netlists ended SIGNOFF OPEN (run of 2026-12-23 on 8 cores, 24.7 minutes for the whole of CI). No block is drawn yet, so no figure comes from an extracted layout, and the real-number model is not built yet. Each figure is the worst over the corners that its row names: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low), or over the fixed mismatch seeds at tt.
+The figures below come from one `.ci/run` on a clean clone of commit 1986d8a with an empty HOME, on 8 cores on 2026-12-23 (run CI). Its `signoff run signoff/hohold.toml` ended SIGNOFF OPEN and its `signoff run signoff/sh_core.toml` ended SIGNOFF PASS. In every bench of that run the core, sh_core, is the netlist extracted from its layout by Magic, and the bias block, clock generator, stimulus and analyzer are schematics. signoff words each verdict as met on the schematic, because those four cells are. Each figure is the worst over the corners that its row names: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low), or over the fixed mismatch seeds at tt. The real-number model, the sequencer's bench and its flow are not built yet.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| function_typ, held output minus sampled input | at most 10 mV | 1.49 mV | tt | schematic |
-| function, the same at every corner | at most 10 mV | 1.78 mV | fast | schematic |
-| settle, hold settling error at 90 ns | at most 0.7 mV | 0.0012 mV | slow | schematic |
-| thd, 128 samples with 20 mVpp supply ripple | at most -62 dBc | -70.4 dBc | slow | schematic |
-| psrr, worst of 10 seeds | at least 46 dB | 71.9 dB | tt, seed 6 | schematic |
-| offset, worst of 20 seeds | at most 8 mV | 3.65 mV | tt, seed 6 | schematic |
-| wake, first sample 3 us after power-down release | at most 0.7 mV | 0.0074 mV | fast | schematic |
-| iactive, analyzer off | at most 1.0 mA | 0.498 mA | tt | schematic |
-| standby (stretch) | at most 1 uA | 0.236 uA | fast | schematic |
-| stability_dm, differential phase margin in hold | at least 60 deg | 88.0 deg | slow | schematic |
-| stability_cm, common-mode phase margin, sample and hold | at least 45 deg | 73.5 deg | fast | schematic |
-| bist, pass within 32 cycles | pass | pass at 26.3 cycles | every corner | schematic |
-| bist_mc, 10 seeds | pass | pass | every seed | schematic |
-| coverage (stretch), switch and capacitor faults | at least 90% | 40.4% (46 of 114) | tt | schematic |
-| output_cm, the project's own row | at most 20 mV from 0.8 V | 80.1 mV | fast | schematic, open |
+| function_typ, held output minus sampled input | at most 10 mV | 1.88 mV | tt | CI, extracted core |
+| function, the same at every corner | at most 10 mV | 2.17 mV | fast | CI, extracted core |
+| settle, hold settling error at 90 ns | at most 0.7 mV | 0.0015 mV | fast | CI, extracted core |
+| thd, 128 samples with 20 mVpp supply ripple | at most -62 dBc | -69.3 dBc | slow | CI, extracted core |
+| psrr, worst of 10 seeds | at least 46 dB | 73.1 dB | tt, seed 10 | CI, extracted core |
+| offset, worst of 20 seeds | at most 8 mV | 3.37 mV | tt, seed 17 | CI, extracted core |
+| wake, first sample 3 us after power-down release | at most 0.7 mV | 0.00056 mV | fast | CI, extracted core |
+| iactive, analyzer off | at most 1.0 mA | 0.495 mA | tt | CI, extracted core |
+| standby (stretch) | at most 1 uA | 0.026 uA | fast | CI, extracted core |
+| stability_dm, differential phase margin in hold | at least 60 deg | 86.3 deg | slow | CI, extracted core |
+| stability_cm, common-mode phase margin, sample and hold | at least 45 deg | 73.2 deg | fast | CI, extracted core |
+| bist, pass within 32 cycles | pass | pass at 26.3 cycles | every corner | CI, extracted core |
+| bist_mc, 10 seeds | pass | pass | every seed | CI, extracted core |
+| coverage (stretch), switch and capacitor faults | at least 90% | 40.35% (46 of 114) | tt | CI, faults planted in the extracted core |
+| output_cm, the project's own row | at most 20 mV from VCM | 1.41 mV | fast | CI, extracted core |
+| thd_lowv, the project's own row, fast at 1.62 V | at most -62 dBc | -77.5 dBc | fast, 1.62 V | CI, extracted core |
+| settle_lowv, the project's own row, fast at 1.62 V | at most 0.7 mV | 0.0022 mV | fast, 1.62 V | CI, extracted core |
+| core_settle, sh_core alone with the bias and clock generator schematics | at most 0.7 mV | 0.0011 mV | tt | CI, extracted core |
 | model_thd | at most 3 dB | not built | | |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | |
 | flow setup, hold and routing | no negative slack, no violation | not built | | |
 
-The bist bench also prints the stimulus levels and the least margin of each pair of window comparators, measured at the comparator inputs.
+The bist bench also prints the stimulus levels, the least margin of each pair of window comparators measured at the comparator inputs, the peak excursions of the outputs and the current into the VCM pin in test mode (run CI, extracted core).
 
-| Corner | VTCM low / VDD | VTCM high / VDD | Difference margin | Common-mode margin | Peak common-mode excursion |
-|---|---|---|---|---|---|
-| tt | 0.3516 | 0.5485 | 88 mV | 619 mV | 24.3 mV |
-| slow | 0.3539 | 0.5465 | 94 mV | 574 mV | 23.8 mV |
-| fast | 0.3504 | 0.5493 | 76 mV | 595 mV | 40.1 mV |
+| Corner | VTCM low / VDD | VTCM high / VDD | Difference margin | Common-mode margin | Peak common-mode excursion from VCM | VCM pin current |
+|---|---|---|---|---|---|---|
+| tt | 0.3520 | 0.5483 | 88 mV | 308 mV | 25.4 mV | 2.36 uA |
+| slow | 0.3548 | 0.5461 | 94 mV | 282 mV | 27.2 mV | 1.76 uA |
+| fast | 0.3505 | 0.5492 | 75 mV | 299 mV | 31.6 mV | 3.07 uA |
 
-The output common mode follows 4/9 of VDD, so it is 0.8 V only at 1.8 V. That reading of the specification is on the list of open items (signoff/pending), with the row output_cm that measures it.
+The VCM pin carries 0.98 uA in normal operation at tt (power bench, run CI) and 1.26 uA at fast (power bench, run C3 of doc/corners.rst), and 0.0098 nA in power-down at fast (standby bench, run CI).
 
-The self-test detects 46 of the 114 faults of the list. Of the 68 misses, 46 are opens in one device of a transmission gate, whose partner still conducts. Four are a hold capacitor 30% high or low, which changes nothing that a flip-around hold produces, since the held voltage is the sampled charge over the same capacitor. The other 18 are shorts, among them S4 shorted, which leaves the outputs equal as they are anyway in test mode. S1n is outside the test path, as planned, and accounts for 14 of the misses. The coverage command prints every miss by name.
+The self-test detects 46 of the 114 faults of the list, planted in the extracted core, the same count as on the schematic. Of the 68 misses, 46 are opens in one device of a transmission gate, whose partner still conducts. Four are a hold capacitor 30% high or low, which changes nothing that a flip-around hold produces, since the held voltage is the sampled charge over the same capacitor. The other 18 are shorts, among them S4 shorted, which leaves the outputs equal as they are anyway in test mode. S1n is outside the test path, as planned, and accounts for 14 of the misses. The coverage command prints every miss by name.
+
+The two planted faults built so far are caught. crossed_output_ties, a patch that swaps the output ties at the top level, moves function_typ to 2313.83 mV, and quad_gate_landing, a patch that lands one gate of the input quad on the wrong input in the layout script, fails LVS of sh_core (run CI).
+
+### Runs outside CI
+
+These runs were made on the same circuits and the extracted core, and are recorded with their commands and times in doc/. Every row was met in each of them.
+
+| Record | Target | What was run | Result |
+|---|---|---|---|
+| doc/crossings.rst | `make crossings` | each block's shortest bench and the macro's settle, thd, wake and bist benches at ff, 1.62 V, 105 C, at ss, 1.98 V, -20 C, at ss with resistors and capacitors low and at ff with them high | 104 of 104 row verdicts met, THD worst -71.0 dBc at ss with resistors and capacitors low |
+| doc/corners.rst | `make corners` | every transistor bench at tt, slow and fast, without mismatch | 39 of 39 row verdicts met |
+| doc/mismatch.rst | `make mc` | offset over 100 seeds, psrr and bist over 30, at tt | offset worst 3.48 mV, psrr worst 69.7 dB, bist passes at every seed |
+
+`make resolution` ran the settle and wake benches at the slow corner with reltol of 1e-4, as CI does, and of 1e-6, both on the extracted core (2026-12-23). Settle read 0.00065 mV and 0.00079 mV, and wake 2.8e-7 mV and 9.9e-7 mV. The settle and wake errors are therefore known to about 0.15 uV, and both are far below the 0.7 mV limit at either tolerance.
+
+### CI time
+
+The whole of run CI took 58.7 minutes on 8 cores, against the aim of 30 minutes, and the last run on the schematic core took 24.7 minutes. The macro's spec check took 55.6 minutes of it, with its benches side by side. From its first deck to its last result, thd ran for 39.5 minutes (four runs of 128 held samples each, one of them at 1.62 V), coverage for 33.4 minutes (115 shortened bist runs), settle for 23.9 minutes and bist for 12.5 minutes. The rest of the spec benches ran for under 8 minutes each, and the checks of sh_core took about 1 minute.
+
+## Set-up
+
+`make typ` runs the main job, the settle and THD benches at the typical corner on the extracted core. `make test` runs the Python tests and then `signoff run` on each configuration in signoff/. `.ci/run` installs what the tests import, checks for the tools below, prints the open items and runs `make test`.
+
+The project needs these tools on PATH, with the SKY130 kit under PDK_ROOT.
+
+| Tool | Used for |
+|---|---|
+| ngspice | every transistor bench |
+| Icarus Verilog | the sequencer and its handshake testbench |
+| Magic | DRC-clean extraction of the drawn core, run by signoff |
+| netgen | LVS of the drawn core, run by signoff |
+| KLayout | DRC of the drawn core, run by signoff, and the layout picture |
+| gdstk | the script that draws the core |
+| signoff | the project's sign-off |
+
+Only SIGNOFF PASS is signed off. The last line of each `signoff run` decides: SIGNOFF OPEN means that every row that is built is met and that the items in signoff/pending are still open.
+
+| Target | What it does |
+|---|---|
+| `make typ` | settle and thd benches at tt |
+| `make test` | Python tests, then `signoff run` on signoff/hohold.toml and signoff/sh_core.toml |
+| `make layout` | draws the core and runs signoff's DRC, LVS, extraction and core_settle on it |
+| `make post` | runs every bench of the macro on the extracted core |
+| `make picture` | writes doc/sh_core_layout.png from the GDS |
+| `make crossings` | the shortest bench of each block and the macro's settle, thd, wake and bist benches at the four crossings, recorded in doc/crossings.rst |
+| `make corners` | every transistor bench at tt, slow and fast, recorded in doc/corners.rst |
+| `make mc` | offset over 100 seeds, psrr and bist over 30, recorded in doc/mismatch.rst |
+| `make resolution` | settle and wake at slow with reltol of 1e-4 and 1e-6 |
+
+The crossing, corner, mismatch and resolution targets do not run in CI.
+
+## Where each block lives
+
+| Block | Files | Contents |
+|---|---|---|
+| hohold | spice/hohold.spice | top level, with the loop-break ties and the estimated wiring between blocks |
+| sh_core | spice/sh_core.spice, layout/sh_core.py | the drawn core, with power-down clamps on the outputs |
+| ota | spice/ota.spice | folded-cascode OTA with common-mode Miller compensation |
+| cmfb | spice/cmfb.spice | common-mode feedback, lifted outputs against lifted VCM |
+| flip | spice/flip.spice, spice/tg.spice | switches and hold capacitors |
+| clkgen | spice/clkgen.spice | non-overlapping phases with early P1E |
+| bias | spice/bias.spice | VBN, VBP and VCMI from IREF, with power-down |
+| stimulus | spice/stimulus.spice | the 0.35 and 0.55 VDD test levels |
+| analyzer | spice/analyzer.spice | difference and common-mode windows with the FAIL latch |
+| sequencer | rtl/bist_seq.sv | the self-test sequence and its start handshake |
+
+The sign-off benches are in benches/ with the harness benches/harness.spice, and their figures are read by hohold/post.py. The unit benches of each block are in benches/unit and run through benches/unit/blocks.toml. hohold/coverage.py plants the fault list of the self-test. layout/draw.py holds the drawing primitives that layout/sh_core.py uses, and layout/render.py makes the picture. Design failures and their fixes are in doc/design_notes.rst, and the findings of the plan's reviews in doc/design_review.rst.
 
 ## Ports
 
@@ -59,7 +130,8 @@ The self-test detects 46 of the 114 faults of the list. Of the 68 misses, 46 are
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, shared with the digital cores |
 | INP, INN | input | Differential input, 0.9 V common mode, 1.4 Vpp differential, driven through at most 200 ohm |
-| OUTP, OUTN | output | Held output, 4/9 VDD common mode, 1 pF load each |
+| OUTP, OUTN | output | Held output, common mode at VCM, 1 pF load each |
+| VCM | input | 0.8 V output common mode from the ADC's reference. It sinks at most 5 uA at 1.98 V with the resistors low and at most 10 nA in power-down, and its load steps only when PD or TM changes |
 | IREF | input | 10 uA reference current sunk by the macro |
 | CLK | input | 5 MHz clock, high is sample, low is hold |
 | PD | input | High powers the macro down with every switch open and the outputs at VSS |
@@ -69,3 +141,13 @@ The self-test detects 46 of the 114 faults of the list. Of the 68 misses, 46 are
 | FAIL | output | Analyzer latch, high once the outputs have left either window |
 
 The sequencer (rtl/bist_seq.sv) runs on CLK and drives TM, TMC and CLR. A requester holds its start input high until done rises, and then reads pass. Done and pass are cleared once start has been seen low, so a new request always waits for a new result.
+
+## Layout
+
+layout/sh_core.py draws sh_core with gdstk into build/gds/sh_core.gds, 67.2 um by 236.8 um (15,900 um2). The input pair is a common-centroid quad with dummies. The eight MIM units of the two hold capacitors form a common-centroid array with a dummy ring. The folding sources, twelve fingers a side, and the common-mode sinks are interdigitated, and the CMFB sense and lift resistors are matched units side by side. Routing is by hand. Every port is labelled on metal in the top cell, including the loop-break ports OAP, OAN and CMO, which the top level ties to OUTP, OUTN and CMC and which the stability bench opens with its probes. In run CI, signoff's DRC found no violation, LVS matched 88 devices and 26 ports, and the C-only extraction gave 1398 fF of wiring.
+
+![sh_core layout](doc/sh_core_layout.png)
+
+## Open items
+
+signoff/pending lists every row, cell and fault of the specification that is not built or not met yet, and `.ci/run` prints it. The real-number model, the sequencer's self-checking bench and reset test, its OpenROAD flow, two planted faults and the datasheet are among them.
