@@ -85,9 +85,9 @@ The project needs these tools on PATH, with the SKY130 kit under PDK_ROOT.
 |---|---|
 | ngspice | every transistor bench |
 | Icarus Verilog | the sequencer and its handshake testbench |
-| Magic | DRC-clean extraction of the drawn core, run by signoff |
+| Magic | layout checks and extraction of the drawn core, run by signoff |
 | netgen | LVS of the drawn core, run by signoff |
-| KLayout | DRC of the drawn core, run by signoff, and the layout picture |
+| KLayout | layout checks of the drawn core, run by signoff, and the layout picture |
 | gdstk | the script that draws the core |
 | signoff | the project's sign-off |
 
