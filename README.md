@@ -73,7 +73,7 @@ These runs were made on the same circuits and the extracted core, and are record
 
 ### CI time
 
-The whole of run CI took 58.7 minutes on 8 cores, against the aim of 30 minutes, and the last run on the schematic core took 24.7 minutes. The macro's spec check took 55.6 minutes of it, with its benches side by side. From its first deck to its last result, thd ran for 39.5 minutes (four runs of 128 held samples each, one of them at 1.62 V), coverage for 33.4 minutes (115 shortened bist runs), settle for 23.9 minutes and bist for 12.5 minutes. The rest of the spec benches ran for under 8 minutes each, and the checks of sh_core took about 1 minute.
+The whole of run CI took 58.7 minutes on 8 cores, against the aim of 30 minutes, and the `.ci/run` of the first cut, on the schematic core, took 24.7 minutes. The macro's spec check took 55.6 minutes of it, with its benches side by side. From its first deck to its last result, thd ran for 39.5 minutes (four runs of 128 held samples each, one of them at 1.62 V), coverage for 33.4 minutes (115 shortened bist runs), settle for 23.9 minutes and bist for 12.5 minutes. The rest of the spec benches ran for under 8 minutes each, and the checks of sh_core took about 1 minute.
 
 ## Set-up
 
