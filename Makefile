@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/hohold.toml
 
-.PHONY: typ bist test pytest signoff gmid logic clean crossings corners mc resolution layout post picture
+.PHONY: typ bist test pytest signoff gmid logic sequencer flow clean crossings corners mc resolution layout post picture
 
 typ: logic build/gds/sh_core.gds
 	signoff sim $(CONFIG) settle --corner tt
@@ -26,6 +26,12 @@ logic: build/bist_seq.vvp
 build/bist_seq.vvp: rtl/bist_seq.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+sequencer:
+	signoff sim $(CONFIG) logic --corner tt
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt
 
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid
