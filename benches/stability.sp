@@ -1,4 +1,5 @@
 hohold stability bench
+.csparam supply={vdd}
 
 * supply, reference current and levels from the bias block
 vsupply vdd 0 {vdd}
@@ -81,12 +82,12 @@ alter iprobec acmag = 0
 
 * common-mode loop in sample
 alter vp2 dc = 0
-alter vp2b dc = {vdd}
-alter vp1 dc = {vdd}
+alter vp2b dc = $&supply
+alter vp1 dc = $&supply
 alter vp1b dc = 0
-alter vp1n dc = {vdd}
+alter vp1n dc = $&supply
 alter vp1nb dc = 0
-alter vp1e dc = {vdd}
+alter vp1e dc = $&supply
 alter vp1eb dc = 0
 alter vprobep acmag = 1
 alter vproben acmag = 1

@@ -107,3 +107,8 @@ Common-mode window wider than VDD/12
 ------------------------------------
 
 The common-mode window is now centred on VCM lifted by a copy of the output lift, and its half-width comes from a replica pair on the VCH and RM taps, subtracted in current at split-drain resistor loads as in the difference window. With a tap step of exactly VDD/24 the trip points were 163 mV at the typical corner against 150 mV. At the trip both pairs are steered by 75 mV, where their gain is about a third of its small-signal value, so the comparator hysteresis refers back to the preamplifier input about three times larger. The step is now 70.2 units of 1828.88, which puts the trip points at +151 and -150 mV at the typical corner, +138 and -129 mV at slow and +168 and -166 mV at fast. These figures come from the analyzer unit bench with the VCM port added and the outputs driven about 0.8 V, run outside the repository, because that bench still has the old port list.
+
+Sample-phase loop margins read with every switch open
+-----------------------------------------------------
+
+The stability bench set the phases of the sample case with ``alter ... dc = {vdd}`` inside its control block, where ``{vdd}`` is not the deck parameter and every phase came out at 0 V. The sample-phase common-mode margins were therefore measured with every switch open, at a loop gain of 29 dB (tt) against 76 dB in hold. The row stability_cm was not affected, because the hold case set its value at every corner. The bench now passes the supply with ``.csparam`` and ``$&supply``, as the unit bench of the core does. The sample-phase margins read 80.4 degrees at tt, 84.1 degrees at slow and 76.8 degrees at fast, and stability_cm stays at 73.2 degrees at fast from the hold case (stability bench, extracted core, runs build/run/stab_tt, stab_slow and stab_fast made with ``signoff sim signoff/hohold.toml stability --corner CORNER``).

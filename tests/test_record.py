@@ -130,3 +130,20 @@ def test_garbled_or_missing_records_fail(tmp_path):
     with pytest.raises(record.RecordError):
         record.read_run(folder)
     assert record.main(["crossings", "--runs", str(tmp_path), "--out", str(tmp_path / "x.rst")]) == 2
+
+
+def test_figures_of_a_corner_leave_out_its_runs_at_another_supply(tmp_path):
+    config = tmp_path / "blocks.toml"
+    config.write_text(CONFIG)
+    runs = tmp_path / "runs"
+    write_run(runs / "cold", "cold", rows=[("core_settle", "met on the schematic")],
+              values=[("core_settle", "cold", 0.25)], benches=["core_hold"])
+    low = runs / "cold" / "spec" / "core_hold" / "cold_vdd_1.62"
+    low.mkdir()
+    (low / "run.sp").write_text("deck\n")
+    (low / "run.log").write_text("settle_error_mv = 0.5\n")
+    out = tmp_path / "corners.rst"
+    assert record.sweep("corners", config, runs, ["core_hold"], ["cold"], out) == 0
+    lines = [line.split() for line in out.read_text().splitlines()]
+    assert ["settle_error_mv", "0.25"] in lines
+    assert ["settle_error_mv", "0.5"] not in lines

@@ -256,7 +256,8 @@ def sweep(kind, config, runs_folder, plan, corners, out):
         for corner in corners:
             run = runs.get(corner)
             folders = bench_folders(run, bench) if run else []
-            for folder in folders:
+            # a row with `at` adds folders such as tt_vdd_1.62, whose figures belong to that row alone
+            for folder in [folder for folder in folders if folder.name == corner]:
                 timing.setdefault(bench, {})[corner] = duration(folder)
                 for name, value in figures(folder).items():
                     printed.setdefault(bench, {}).setdefault(name, {})[corner] = value
