@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/hohold.toml
 
-.PHONY: typ bist test pytest signoff gmid logic sequencer flow clean crossings corners mc resolution layout post picture
+.PHONY: typ bist test pytest signoff gmid logic sequencer flow model datasheet clean crossings corners mc resolution layout post picture
 
 typ: logic build/gds/sh_core.gds
 	signoff sim $(CONFIG) settle --corner tt
@@ -32,6 +32,26 @@ sequencer:
 
 flow:
 	signoff sim $(CONFIG) flow --corner tt
+
+model: build/gds/sh_core.gds
+	signoff sim $(CONFIG) model --corner tt
+
+DATASHEET := build/datasheet
+
+# one folder per run, so that a stale run never feeds a plot
+datasheet: logic build/gds/sh_core.gds picture
+	rm -rf $(DATASHEET)
+	mkdir -p $(DATASHEET)
+	signoff sim $(CONFIG) datasheet_hold --corner tt --out $(DATASHEET)/hold
+	signoff sim $(CONFIG) datasheet_noise --corner tt --out $(DATASHEET)/noise
+	signoff sim $(CONFIG) bist --corner tt --samples 0 --out $(DATASHEET)/bist
+	signoff sim $(CONFIG) model --corner tt --out $(DATASHEET)/model
+	PYTHONPATH=. $(PYTHON) tools/datasheet.py \
+	  --hold $(DATASHEET)/hold/spec/datasheet_hold/tt \
+	  --bist $(DATASHEET)/bist/spec/bist/tt \
+	  --noise $(DATASHEET)/noise/spec/datasheet_noise/tt --temperature 27 \
+	  --parameters $(DATASHEET)/model/spec/model/tt/model_parameters.txt --label "model fitted at tt" \
+	  --work $(DATASHEET)/plots --out doc
 
 gmid:
 	$(PYTHON) tools/gmid.py --out build/gmid

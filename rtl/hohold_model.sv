@@ -21,6 +21,7 @@ module hohold_model #(
     input  real  switch_resistance_ohm,
     input  real  switch_centre_v,
     input  real  switch_curvature_per_v2,
+    input  real  switch_quartic_per_v4,
     input  real  switch_supply_v,
     input  real  switch_supply_per_v,
     input  real  sample_capacitance_f,
@@ -64,7 +65,7 @@ module hohold_model #(
   function automatic real switch_resistance(input real level);
     real away;
     away = level - switch_centre_v;
-    return switch_resistance_ohm * (1.0 + switch_curvature_per_v2 * away * away)
+    return switch_resistance_ohm * (1.0 + (switch_curvature_per_v2 + switch_quartic_per_v4 * away * away) * away * away)
            * (1.0 + switch_supply_per_v * (vdd - switch_supply_v));
   endfunction
 
