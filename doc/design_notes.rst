@@ -112,3 +112,28 @@ Sample-phase loop margins read with every switch open
 -----------------------------------------------------
 
 The stability bench set the phases of the sample case with ``alter ... dc = {vdd}`` inside its control block, where ``{vdd}`` is not the deck parameter and every phase came out at 0 V. The sample-phase common-mode margins were therefore measured with every switch open, at a loop gain of 29 dB (tt) against 76 dB in hold. The row stability_cm was not affected, because the hold case set its value at every corner. The bench now passes the supply with ``.csparam`` and ``$&supply``, as the unit bench of the core does. The sample-phase margins read 80.4 degrees at tt, 84.1 degrees at slow and 76.8 degrees at fast, and stability_cm stays at 73.2 degrees at fast from the hold case (stability bench, extracted core, runs build/run/stab_tt, stab_slow and stab_fast made with ``signoff sim signoff/hohold.toml stability --corner CORNER``).
+
+Model THD short of the transistors at slow
+------------------------------------------
+
+With a switch resistance that rose with the square of the distance from the input common mode, the model read -73.6 dBc at slow against -69.3 dBc on the transistors. At 1.62 V and -20 C the resistance of the LVT transmission gate peaks sharply at mid-supply, which a parabola fitted over the swing cannot follow. A fourth-order term of the resistance, fitted from the same ramp records, brings the model to -69.31 dBc (model bench at slow, extracted core).
+
+Model third harmonic low at tt
+------------------------------
+
+At tt the model gave 26 uV of third harmonic against 33.7 uV on the transistors, 2.2 dB apart. The 1 MHz ripple changes the resistance of the sampling switches and the delays of the clock generator, and so the lag of the sampled value, which puts a product at 1.5078 MHz beside the third harmonic at 1.5234 MHz, and about 10 uV of it falls into that bin. The switch resistance of the model now follows the supply, with its sensitivity fitted from ramp records at two supplies 50 mV apart, and the model gives 33.5 uV.
+
+Model outputs rising from zero
+------------------------------
+
+The first model started every run as if PD had just been released, so its outputs rose with the wake-up constant from time zero and spoiled the first samples of the THD record. A run now starts awake while PD is low, as the transistor benches do, and the wake-up constant acts only after a PD falling edge.
+
+Fit records spoiled by the input kick
+-------------------------------------
+
+The first transfer and ramp decks changed their inputs 50 ns after the CLK falling edge, inside the hold. The step reached the bottom plates through the open input switch and moved the held value that was read at 90 ns. The inputs now change at 93 ns, after the read, and the ramps run on through the hold as a sine does.
+
+Model fit refused a slow hold
+-----------------------------
+
+With the planted starved reference diode at the slow corner, the output was still 24 mV from its final value when the hold was read, and the step fit found no points in its linear settling and stopped the model bench, so the row on the model's THD had no value to fail. The analyzer, starved as well, tripped its common-mode window at 5 mV on one side only, which the trip fit also refused. The step fit now fits the final value and the time constant together to the record after the step passes 60% when the hold has not settled, and the analyzer fit takes a window from the trips that it has. On the fault's slow records of run CI the model then reads -33.0 dBc, and on the clean records of the same run the fitted model still reads -69.31 dBc at slow and -86.71 dBc at tt, as before.

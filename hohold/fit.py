@@ -1,4 +1,5 @@
 import numpy as np
+from scipy import optimize
 
 from hohold import measure
 
@@ -136,6 +137,31 @@ def supply_sensitivity(nominal, raised, gain, resistance, step=SUPPLY_STEP):
     return {"switch_supply_per_v": float(change / (step * resistance * SAMPLE_CAPACITANCE))}
 
 
+def unsettled_time_constant(since, output, after):
+    """Time constant of a hold that is still far from its final value at the read instant.
+
+    The value at 90 ns is then no final value, so the final value is fitted
+    with the time constant to the record after the step passes 60%.
+    """
+    tail = since > after
+    if np.sum(tail) < 10:
+        raise FitError("the hold step has too few points after it passes 60% of its value")
+    time, level = since[tail], output[tail]
+
+    def approach(moment, final, span, constant):
+        return final - span * np.exp(-(moment - time[0]) / constant)
+
+    start = (level[-1] + 0.1 * (level[-1] - level[0]), level[-1] - level[0], 0.5 * (time[-1] - time[0]))
+    try:
+        (final, span, constant), _ = optimize.curve_fit(approach, time, level, p0=start,
+                                                         bounds=([-2.0, 0.0, 1e-10], [2.0, 2.0, 1e-6]))
+    except (RuntimeError, ValueError) as error:
+        raise FitError(f"the unsettled hold step cannot be fitted: {error}") from error
+    if not np.max(np.abs(level - approach(time, final, span, constant))) < 0.05 * abs(level[-1] - level[0]) + 1e-3:
+        raise FitError("the unsettled hold step does not follow one time constant")
+    return float(constant)
+
+
 def step_response(table, hold_delay_ns):
     """Slew rate and settling time constant of the hold step, and the output common mode.
 
@@ -169,12 +195,13 @@ def step_response(table, hold_delay_ns):
         # linear settling where the error lies between 10 mV and 0.05 mV
         error = np.abs(output - abs(final))
         linear = (error < 10e-3) & (error > 0.05e-3) & (since > high[-1]) & (since < READ_DELAY - 5e-9)
-        if np.sum(linear) < 5:
-            raise FitError("the hold step has too few points in its linear settling")
-        rate = np.polyfit(since[linear], np.log(error[linear]), 1)[0]
-        if not rate < 0:
-            raise FitError("the hold step does not settle")
-        constants.append(-1.0 / rate)
+        if np.sum(linear) >= 5:
+            rate = np.polyfit(since[linear], np.log(error[linear]), 1)[0]
+            if not rate < 0:
+                raise FitError("the hold step does not settle")
+            constants.append(-1.0 / rate)
+        else:
+            constants.append(unsettled_time_constant(since, output, high[-1]))
 
         common = table["common"][inside]
         offsets.append(measure.sample(time, table["common"], [edge + READ_DELAY])[0])
@@ -231,9 +258,10 @@ def analyzer_trips(table):
     windows = {}
     for name, own, other in (("difference_window_ratio", difference, common),
                              ("common_window_ratio", common, difference)):
+        # An analyzer that trips early, on one side only, still gives a window of its own trips.
         mine = np.abs(own) > np.abs(other)
-        if np.sum(mine & (own > 0)) != 1 or np.sum(mine & (own < 0)) != 1:
-            raise FitError(f"the analyzer record lacks one trip of each sign for {name}")
+        if not np.any(mine):
+            raise FitError(f"the analyzer record holds no trip for {name}")
         windows[name] = float(np.mean(np.abs(own[mine]) / level[mine]))
 
     high = table["tmc"] > half

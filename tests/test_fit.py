@@ -180,3 +180,13 @@ def test_short_staircase_fails():
     keep = table["time"] < 1.5e-6
     with pytest.raises(fit.FitError):
         fit.held_transfer({name: column[keep] for name, column in table.items()})
+
+
+def test_unsettled_hold_gives_its_own_time_constant():
+    since = np.linspace(30e-9, 90e-9, 200)
+    output = 0.7 - 0.4 * np.exp(-(since - 30e-9) / 40e-9)
+    assert fit.unsettled_time_constant(since, output, 30e-9) == pytest.approx(40e-9, rel=1e-3)
+    doubled = 0.7 - 0.4 * np.exp(-(since - 30e-9) / 80e-9)
+    assert fit.unsettled_time_constant(since, doubled, 30e-9) == pytest.approx(80e-9, rel=1e-3)
+    with pytest.raises(fit.FitError):
+        fit.unsettled_time_constant(since, 0.7 + 0.05 * np.sign(np.sin(since / 3e-9)), 30e-9)

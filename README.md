@@ -17,9 +17,11 @@ hohold is a fully differential flip-around sample-and-hold macro for SKY130, the
  The n side mirrors the p side. VCM feeds the CMFB and the analyzer.
 ```
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the electrical characteristics over the corners, the noise estimate, the self-test and the layout, with its plots.
+
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 1986d8a with an empty HOME, on 8 cores on 2026-12-23 (run CI). Its `signoff run signoff/hohold.toml` ended SIGNOFF OPEN and its `signoff run signoff/sh_core.toml` ended SIGNOFF PASS. In every bench of that run the core, sh_core, is the netlist extracted from its layout by Magic, and the bias block, clock generator, stimulus and analyzer are schematics. signoff words each verdict as met on the schematic, because those four cells are. Each figure is the worst over the corners that its row names: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low), or over the fixed mismatch seeds at tt. The real-number model, the sequencer's bench and its flow are not built yet.
+The figures below come from one `.ci/run` on a clean clone of commit 313108e with an empty HOME, on 8 cores on 2026-12-23 (run CI). Its `signoff run signoff/hohold.toml` met all 24 spec items and ended SIGNOFF FAIL on one planted fault, as told below, so `make test` stopped before `signoff run signoff/sh_core.toml`. The figures of sh_core come from the CI run of commit 1986d8a, which ended SIGNOFF PASS on the same layout. In every bench of that run the core, sh_core, is the netlist extracted from its layout by Magic, and the bias block, clock generator, stimulus and analyzer are schematics. signoff words each verdict as met on the schematic, because those four cells are. Each figure is the worst over the corners that its row names: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low), or over the fixed mismatch seeds at tt. The model rows compare the real-number model, fitted at each corner, with the extracted core, and the flow rows come from the sequencer's routed layout.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
@@ -40,10 +42,14 @@ The figures below come from one `.ci/run` on a clean clone of commit 1986d8a wit
 | output_cm, the project's own row | at most 20 mV from VCM | 1.41 mV | fast | CI, extracted core |
 | thd_lowv, the project's own row, fast at 1.62 V | at most -62 dBc | -77.5 dBc | fast, 1.62 V | CI, extracted core |
 | settle_lowv, the project's own row, fast at 1.62 V | at most 0.7 mV | 0.0022 mV | fast, 1.62 V | CI, extracted core |
-| core_settle, sh_core alone with the bias and clock generator schematics | at most 0.7 mV | 0.0011 mV | tt | CI, extracted core |
-| model_thd | at most 3 dB | not built | | |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | |
-| flow setup, hold and routing | no negative slack, no violation | not built | | |
+| core_settle, sh_core alone with the bias and clock generator schematics | at most 0.7 mV | 0.0011 mV | tt | CI of commit 1986d8a, extracted core |
+| model_thd, model THD against the transistors at the same corner | at most 3 dB | 0.41 dB (-86.71 against -86.30 dBc) | tt | CI, model and extracted core |
+| model_thd_limit, the project's own row, the model's THD | at most -62 dBc | -69.31 dBc | slow | CI, model |
+| logic_bench, failed checks of the sequencer testbench (36 checks) | 0 | 0 | | CI, RTL and model |
+| logic_reset, sequencer outputs unknown after reset | 0 | 0 | | CI, RTL |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 156.85 ns | slow | CI, routed sequencer |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.144 ns | fast | CI, routed sequencer |
+| flow_route, violations after detailed routing | 0 | 0 | | CI, routed sequencer |
 
 The bist bench also prints the stimulus levels, the least margin of each pair of window comparators measured at the comparator inputs, the peak excursions of the outputs and the current into the VCM pin in test mode (run CI, extracted core).
 
@@ -57,7 +63,7 @@ The VCM pin carries 0.98 uA in normal operation at tt (power bench, run CI) and 
 
 The self-test detects 46 of the 114 faults of the list, planted in the extracted core, the same count as on the schematic. Of the 68 misses, 46 are opens in one device of a transmission gate, whose partner still conducts. Four are a hold capacitor 30% high or low, which changes nothing that a flip-around hold produces, since the held voltage is the sampled charge over the same capacitor. The other 18 are shorts, among them S4 shorted, which leaves the outputs equal as they are anyway in test mode. S1n is outside the test path, as planned, and accounts for 14 of the misses. The coverage command prints every miss by name.
 
-The two planted faults built so far are caught. crossed_output_ties, a patch that swaps the output ties at the top level, moves function_typ to 2313.83 mV, and quad_gate_landing, a patch that lands one gate of the input quad on the wrong input in the layout script, fails LVS of sh_core (run CI).
+Four faults are planted, each a patch applied to a copy of the project. In run CI, crossed_output_ties, a patch that swaps the output ties at the top level, moved function_typ to 2313.83 mV, and single_stage_start, which reads start from one synchroniser stage so that a short pulse starts a run, made the sequencer testbench report failures. quad_gate_landing, a patch that lands one gate of the input quad on the wrong input in the layout script, failed LVS of sh_core in the CI run of commit 1986d8a. starved_reference_diode draws the unit diode of the reference current four times too wide, which starves every bias line. In run CI the model bench read -50.39 dBc at tt (-51.63 dBc on the transistors), but at slow the fit stopped on the unsettled hold, so signoff judged the fault not caught and ended SIGNOFF FAIL. The fit now handles an unsettled hold and a starved analyzer (doc/design_notes.rst), and on the fault's slow records of run CI the model reads -33.0 dBc against the -62 dBc limit. That change has not been through CI yet.
 
 ### Runs outside CI
 
@@ -73,7 +79,7 @@ These runs were made on the same circuits and the extracted core, and are record
 
 ### CI time
 
-The whole of run CI took 58.7 minutes on 8 cores, against the aim of 30 minutes, and the `.ci/run` of the first cut, on the schematic core, took 24.7 minutes. The macro's spec check took 55.6 minutes of it, with its benches side by side. From its first deck to its last result, thd ran for 39.5 minutes (four runs of 128 held samples each, one of them at 1.62 V), coverage for 33.4 minutes (115 shortened bist runs), settle for 23.9 minutes and bist for 12.5 minutes. The rest of the spec benches ran for under 8 minutes each, and the checks of sh_core took about 1 minute.
+The `signoff run signoff/hohold.toml` of run CI took 129 minutes on 8 cores, against the aim of 30 minutes: 100.5 minutes for the spec check and 28 minutes for the planted faults. The model bench took about 40 minutes at each corner, with its transistor THD run beside five short block runs, coverage about 64 minutes, and thd 20 to 36 minutes a run. The fault check reruns the model bench at all three corners for starved_reference_diode. The checks of sh_core took about 1 minute in earlier runs. The CI run of commit 1986d8a, before the model, took 58.7 minutes.
 
 ## Set-up
 
@@ -84,7 +90,8 @@ The project needs these tools on PATH, with the SKY130 kit under PDK_ROOT.
 | Tool | Used for |
 |---|---|
 | ngspice | every transistor bench |
-| Icarus Verilog | the sequencer and its handshake testbench |
+| Icarus Verilog | the sequencer in the bist bench, its handshake, self-checking and reset testbenches, and the real-number model |
+| Yosys and OpenROAD | the kit's stock OpenROAD flow scripts (ORFS, at FLOW_HOME) that take the sequencer to a routed layout |
 | Magic | layout checks and extraction of the drawn core, run by signoff |
 | netgen | LVS of the drawn core, run by signoff |
 | KLayout | layout checks of the drawn core, run by signoff, and the layout picture |
@@ -104,8 +111,12 @@ Only SIGNOFF PASS is signed off. The last line of each `signoff run` decides: SI
 | `make corners` | every transistor bench at tt, slow and fast, recorded in doc/corners.rst |
 | `make mc` | offset over 100 seeds, psrr and bist over 30, recorded in doc/mismatch.rst |
 | `make resolution` | settle and wake at slow with reltol of 1e-4 and 1e-6 |
+| `make model` | fits the model at tt from block runs of the extracted core and prints its THD beside the transistors' |
+| `make sequencer` | the sequencer's self-checking testbench and reset test around the model |
+| `make flow` | the sequencer through the OpenROAD flow, with its slacks at slow and fast and its routing violations |
+| `make datasheet` | the runs behind the datasheet's plots, the model bench at tt, and the plots in doc/ |
 
-The crossing, corner, mismatch and resolution targets do not run in CI.
+The crossing, corner, mismatch, resolution and datasheet targets do not run in CI.
 
 ## Where each block lives
 
@@ -120,9 +131,10 @@ The crossing, corner, mismatch and resolution targets do not run in CI.
 | bias | spice/bias.spice | VBN, VBP and VCMI from IREF, with power-down |
 | stimulus | spice/stimulus.spice | the 0.35 and 0.55 VDD test levels |
 | analyzer | spice/analyzer.spice | difference and common-mode windows with the FAIL latch |
-| sequencer | rtl/bist_seq.sv | the self-test sequence and its start handshake |
+| sequencer | rtl/bist_seq.sv, flow/ | the self-test sequence and its start handshake, and its OpenROAD flow script with constraints |
+| model | rtl/hohold_model.sv | the real-number model of the macro, every parameter a named input with its unit |
 
-The sign-off benches are in benches/ with the harness benches/harness.spice, and their figures are read by hohold/post.py. The unit benches of each block are in benches/unit and run through benches/unit/blocks.toml. hohold/coverage.py plants the fault list of the self-test. layout/draw.py holds the drawing primitives that layout/sh_core.py uses, and layout/render.py makes the picture. Design failures and their fixes are in doc/design_notes.rst, and the findings of the plan's reviews in doc/design_review.rst.
+The sign-off benches are in benches/ with the harness benches/harness.spice, and their figures are read by hohold/post.py. The unit benches of each block are in benches/unit and run through benches/unit/blocks.toml. hohold/coverage.py plants the fault list of the self-test. hohold/model.py is the model bench: it runs the block decks of benches/model, fits the model's parameters with hohold/fit.py, and runs the model testbench benches/model/thd_tb.sv beside the transistor THD run. hohold/logic.py runs the testbenches in benches/logic, and hohold/flow.py runs flow/run.sh and reads the flow's reports. tools/datasheet.py draws the datasheet's plots from the runs of benches/datasheet, the bist bench and the model. layout/draw.py holds the drawing primitives that layout/sh_core.py uses, and layout/render.py makes the picture. Design failures and their fixes are in doc/design_notes.rst, and the findings of the plan's reviews in doc/design_review.rst.
 
 ## Ports
 
@@ -144,10 +156,14 @@ The sequencer (rtl/bist_seq.sv) runs on CLK and drives TM, TMC and CLR. A reques
 
 ## Layout
 
-layout/sh_core.py draws sh_core with gdstk into build/gds/sh_core.gds, 67.2 um by 236.8 um (15,900 um2). The input pair is a common-centroid quad with dummies. The eight MIM units of the two hold capacitors form a common-centroid array with a dummy ring. The folding sources, twelve fingers a side, and the common-mode sinks are interdigitated, and the CMFB sense and lift resistors are matched units side by side. Routing is by hand. Every port is labelled on metal in the top cell, including the loop-break ports OAP, OAN and CMO, which the top level ties to OUTP, OUTN and CMC and which the stability bench opens with its probes. In run CI, signoff's DRC found no violation, LVS matched 88 devices and 26 ports, and the C-only extraction gave 1398 fF of wiring.
+layout/sh_core.py draws sh_core with gdstk into build/gds/sh_core.gds, 67.2 um by 236.8 um (15,900 um2). The input pair is a common-centroid quad with dummies. The eight MIM units of the two hold capacitors form a common-centroid array with a dummy ring. The folding sources, twelve fingers a side, and the common-mode sinks are interdigitated, and the CMFB sense and lift resistors are matched units side by side. Routing is by hand. Every port is labelled on metal in the top cell, including the loop-break ports OAP, OAN and CMO, which the top level ties to OUTP, OUTN and CMC and which the stability bench opens with its probes. In the CI run of commit 1986d8a, signoff's DRC found no violation, LVS matched 88 devices and 26 ports, and the C-only extraction gave 1398 fF of wiring.
 
 ![sh_core layout](doc/sh_core_layout.png)
 
 ## Open items
 
-signoff/pending lists every row, cell and fault of the specification that is not built or not met yet, and `.ci/run` prints it. The real-number model, the sequencer's self-checking bench and reset test, its OpenROAD flow, two planted faults and the datasheet are among them.
+signoff/pending lists every row, cell and fault of the specification that is not built or not met yet, and `.ci/run` prints it. The one item left is the stretch goal of the self-test's fault coverage.
+
+The sequencer's self-checking testbench does not detect a slip that changes only when FAIL is sampled, such as a watch window opened one cycle late or PASS registered from the unsynchronised FAIL. The analyzer latch holds FAIL until CLR rises, so such a sequencer reports the same result as a correct one on every run of the testbench. The reset test counts an unknown output only where Icarus shows one, and Icarus takes a condition that is unknown as false, so an unreset register behind such a condition would not show.
+
+In doc/corners.rst the tables of figures printed by thd and settle show, at tt and fast, the runs at 1.62 V rather than the corner's own. Its Rows table is right. tools/record.py now keeps those runs apart, and the next `make corners` writes the file afresh. The sample-phase margins that doc/corners.rst prints for the stability bench were measured with every switch open. The bench has since been mended (doc/design_notes.rst), and the datasheet gives the new margins.
