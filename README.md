@@ -63,7 +63,7 @@ The VCM pin carries 0.98 uA in normal operation at tt (power bench, run CI) and 
 
 The self-test detects 46 of the 114 faults of the list, planted in the extracted core, the same count as on the schematic. Of the 68 misses, 46 are opens in one device of a transmission gate, whose partner still conducts. Four are a hold capacitor 30% high or low, which changes nothing that a flip-around hold produces, since the held voltage is the sampled charge over the same capacitor. The other 18 are shorts, among them S4 shorted, which leaves the outputs equal as they are anyway in test mode. S1n is outside the test path, as planned, and accounts for 14 of the misses. The coverage command prints every miss by name.
 
-Four faults are planted, each a patch applied to a copy of the project. In run CI, crossed_output_ties, a patch that swaps the output ties at the top level, moved function_typ to 2313.83 mV, and single_stage_start, which reads start from one synchroniser stage so that a short pulse starts a run, made the sequencer testbench report failures. quad_gate_landing, a patch that lands one gate of the input quad on the wrong input in the layout script, failed LVS of sh_core in the CI run of commit 1986d8a. starved_reference_diode draws the unit diode of the reference current four times too wide, which starves every bias line. In run CI the model bench read -50.39 dBc at tt (-51.63 dBc on the transistors), but at slow the fit stopped on the unsettled hold, so signoff judged the fault not caught and ended SIGNOFF FAIL. The fit now handles an unsettled hold and a starved analyzer (doc/design_notes.rst), and on the fault's slow records of run CI the model reads -33.0 dBc against the -62 dBc limit. That change has not been through CI yet.
+Four faults are planted, each a patch applied to a copy of the project. In run CI, crossed_output_ties, a patch that swaps the output ties at the top level, moved function_typ to 2313.83 mV, and single_stage_start, which reads start from one synchroniser stage so that a short pulse starts a run, made the sequencer testbench report failures. quad_gate_landing, a patch that lands one gate of the input quad on the wrong input in the layout script, failed LVS of sh_core in the CI run of commit 1986d8a. starved_reference_diode draws the unit diode of the reference current four times too wide, which starves every bias line. In run CI the model bench read -50.39 dBc at tt (-51.63 dBc on the transistors), but at slow the fit stopped on the unsettled hold, so signoff judged the fault not caught and ended SIGNOFF FAIL. The fit now handles an unsettled hold and a starved analyzer (doc/design_notes.rst), and on the fault's slow records of run CI the model reads -33.0 dBc against the -62 dBc limit. `signoff sim signoff/hohold.toml model --corner slow` on a clean clone of commit 297d400 with the patch applied read -32.97 dBc there, which misses model_thd_limit. `signoff run signoff/sh_core.toml` on a clean clone of 297d400 with an empty HOME ended SIGNOFF PASS. The whole of `.ci/run` has not been repeated since the change.
 
 ### Runs outside CI
 
