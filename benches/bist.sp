@@ -32,7 +32,10 @@ set num_threads=1
 save v(xbench.clk) v(outp) v(outn) v(xbench.vcm) v.xbench.vcm#branch v(done) v(pass) v(fail) v(xbench.tm) v(xbench.tmc) v(xbench.clr) v(xbench.xdut.vtcm) v(vdd) v(start)
 save v(xbench.xdut.xanalyzer.xh) v(xbench.xdut.xanalyzer.yh) v(xbench.xdut.xanalyzer.xl) v(xbench.xdut.xanalyzer.yl)
 save v(xbench.xdut.xanalyzer.chp) v(xbench.xdut.xanalyzer.chn) v(xbench.xdut.xanalyzer.clp) v(xbench.xdut.xanalyzer.cln)
-tran 0.1n 7u 0 0.5n
+* The self-test is judged by latched results with margins of tens of mV, so this
+* bench runs at the default tolerance with a 1 ns step limit, three times faster.
+option reltol=1e-3
+tran 0.2n 7u 0 1n
 let clk = v(xbench.clk)
 let outp = v(outp)
 let outn = v(outn)

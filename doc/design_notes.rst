@@ -137,3 +137,10 @@ Model fit refused a slow hold
 -----------------------------
 
 With the planted starved reference diode at the slow corner, the output was still 24 mV from its final value when the hold was read, and the step fit found no points in its linear settling and stopped the model bench, so the row on the model's THD had no value to fail. The analyzer, starved as well, tripped its common-mode window at 5 mV on one side only, which the trip fit also refused. The step fit now fits the final value and the time constant together to the record after the step passes 60% when the hold has not settled, and the analyzer fit takes a window from the trips that it has. On the fault's slow records of run CI the model then reads -33.0 dBc, and on the clean records of the same run the fitted model still reads -69.31 dBc at slow and -86.71 dBc at tt, as before.
+
+CI past its two-hour limit
+--------------------------
+
+The CI run of commit a57bcf6 did not finish within the two hours that CI allows, and run CI had taken 129 minutes for hohold alone. Most of that work was transient runs of the whole macro: the bist bench at three corners and ten seeds, the coverage campaign of 115 runs, and seven 26.5 us THD runs, four in the thd bench and three in the model bench. The bist bench ran at reltol 1e-4 with a 0.5 ns step limit, which its latched verdict and margins of tens of mV do not need. It now runs at the default reltol of 1e-3 with a 1 ns step limit, as the coverage campaign's fault runs already did, and every deck uses the KLU solver except the noise deck, which asks for sparse.
+
+The decks of run CI were rerun eight at a time on 8 cores with signoff's start-up file. The bist deck at tt took 433 s as it was and 140 s with the new tolerance, step limit and solver, and its difference and common-mode margins read 87.950 and 307.611 mV as it was, 87.949 and 307.588 mV after. With KLU alone the thd deck at tt read -86.3003 dBc against -86.2996 dBc in run CI, the offset deck of seed 3 read 1.5476 mV against 1.54761 mV in 71 s against 98 s, and the psrr deck of seed 2 read 95.79 dB against 95.74 dB.

@@ -38,13 +38,6 @@ STANDARD_CELL = "sky130_fd_sc_hd__buf_2"
 START_REQUEST = "vstart start 0 pwl(0 0 333n 0 333.2n {vdd})"
 START_TIME = 333e-9
 
-# Only the latched result of a fault run is read, so the runs use the default
-# tolerance and a 1 ns step limit, which makes them about 2.5 times faster than
-# the bist bench. The fault-free run uses the same settings and must pass.
-FAULT_RELTOL = 1e-3
-FAULT_STEP = "0.2n"
-FAULT_MAXSTEP = "1n"
-
 
 class CoverageError(RuntimeError):
     pass
@@ -370,9 +363,6 @@ def bist_deck(header, netlist_path, vdd):
         if line.startswith(".include "):
             line = f".include {ROOT / line.split()[1]}"
         line = line.replace("$ROOT", str(ROOT))
-        if line.startswith("tran "):
-            words = line.split()
-            line = f"option reltol={FAULT_RELTOL}\ntran {FAULT_STEP} {words[2]} 0 {FAULT_MAXSTEP}"
         if line.strip().lower() == "set num_threads=1":
             line += (f"\nstop when v(fail) > {0.5 * vdd} when v(xbench.clr) < {0.5 * vdd} when time > {START_TIME}"
                      f"\nstop when v(done) > {0.9 * vdd}")
