@@ -62,11 +62,19 @@ class ModelError(RuntimeError):
     pass
 
 
+def project_paths(line):
+    """A deck line with its project include and $ROOT made absolute, since decks run in their own folders."""
+    if line.startswith(".include ") and not line.split()[1].startswith("$"):
+        line = f".include {ROOT / line.split()[1]}"
+    return line.replace("$ROOT", str(ROOT))
+
+
 def complete(text, header, netlist):
     """A deck of benches/model with the corner's header and netlist filled in."""
     for token in ("$SIGNOFF_HEADER", "$SIGNOFF_NETLIST"):
         if token not in text:
             raise ModelError(f"a block deck lacks {token}")
+    text = "\n".join(project_paths(line) for line in text.splitlines()) + "\n"
     return text.replace("$SIGNOFF_HEADER", str(header)).replace("$SIGNOFF_NETLIST", str(netlist))
 
 
@@ -74,10 +82,7 @@ def thd_deck(header, netlist):
     """The thd bench with the corner's header and netlist, and its includes made absolute."""
     lines = (ROOT / "benches/thd.sp").read_text().splitlines()
     deck = [lines[0] + ", model comparison", f".include {header}", f".include {netlist}"]
-    for line in lines[1:]:
-        if line.startswith(".include "):
-            line = f".include {ROOT / line.split()[1]}"
-        deck.append(line.replace("$ROOT", str(ROOT)))
+    deck += [project_paths(line) for line in lines[1:]]
     if not any(line.strip().lower() == "set num_threads=1" for line in deck):
         raise ModelError("the thd bench lost set num_threads=1")
     return "\n".join(deck) + "\n"

@@ -1,67 +1,31 @@
 hohold model fit, full-scale hold step
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include benches/harness.spice
+.include spice/hohold.spice
 
-* supply, reference current and output common-mode reference
-vsupply vdd_source 0 {vdd}
-rsupply vdd_source vdd 0.5
-iref 0 iref 10u
-rref iref 0 10meg
-vcm vcm_source 0 0.8
-rvcm vcm_source vcm 1k
-
-* control pins through their source impedances
-vclk clk_source 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n)
-rclk clk_source clk 50
-vpd pd_source 0 0
-rpd pd_source pd 100
-vtm tm_source 0 0
-rtm tm_source tm 100
-vtmc tmc_source 0 {vdd}
-rtmc tmc_source tmc 100
-
-* bias, clock phases and stimulus
-xbias vdd 0 iref pd vbn vbp vcmi bias
-cw_vbn vbn 0 20f
-cw_vbp vbp 0 20f
-cw_vcmi vcmi 0 30f
-cw_vcm vcm 0 30f
-xclock vdd 0 clk pd tm p1n p1nb p1t p1tb p1 p1b p1e p1eb p2 p2b clkgen
-cw_p1n p1n 0 15f
-cw_p1nb p1nb 0 15f
-cw_p1t p1t 0 15f
-cw_p1tb p1tb 0 15f
-cw_p1 p1 0 15f
-cw_p1b p1b 0 15f
-cw_p1e p1e 0 15f
-cw_p1eb p1eb 0 15f
-cw_p2 p2 0 15f
-cw_p2b p2b 0 15f
-xstimulus vdd 0 tm tmc vtcm stimulus
-cw_vtcm vtcm 0 20f
-
-* core with its loop-break ports tied, and the next-stage load
-rinp inp_source inp 200
-rinn inn_source inn 200
-xcore vdd 0 inp inn vtcm outp outn outp outn cmc cmc vcmi vcm vbn vbp pd p1n p1nb p1t p1tb p1 p1b p1e p1eb p2 p2b sh_core
-cw_outp outp 0 20f
-cw_outn outn 0 20f
-xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
-xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+* the macro as every bench places it, the analyzer off and its latch cleared
+vsupply vdd_in 0 {vdd}
+vclk clk_in 0 pulse(0 {vdd} 0 0.2n 0.2n 99.8n 200n)
+vpd pd_in 0 0
+vtm tm_in 0 0
+vtmc tmc_in 0 {vdd}
+vclr clr_in 0 {vdd}
+xbench vdd_in inp_in inn_in clk_in pd_in tm_in tmc_in clr_in vdd outp outn fail harness
 
 * full scale, reversed every period after the hold is read
-vinp inp_source 0 pwl(0n 1.25 193n 1.25 194n 0.55 393n 0.55 394n 1.25 593n 1.25
+vinp inp_in 0 pwl(0n 1.25 193n 1.25 194n 0.55 393n 0.55 394n 1.25 593n 1.25
 + 594n 0.55 793n 0.55 794n 1.25 993n 1.25 994n 0.55)
-vinn inn_source 0 pwl(0n 0.55 193n 0.55 194n 1.25 393n 1.25 394n 0.55 593n 0.55
+vinn inn_in 0 pwl(0n 0.55 193n 0.55 194n 1.25 393n 1.25 394n 0.55 593n 0.55
 + 594n 1.25 793n 1.25 794n 0.55 993n 0.55 994n 1.25)
 
 .control
 set num_threads=1
-save v(clk) v(outp) v(outn) v(vcm)
+save v(xbench.clk) v(outp) v(outn) v(xbench.vcm)
 tran 0.05n 1.2u 0 0.1n
-let clk = v(clk)
+let clk = v(xbench.clk)
 let out = v(outp) - v(outn)
-let common = (v(outp) + v(outn))/2 - v(vcm)
+let common = (v(outp) + v(outn))/2 - v(xbench.vcm)
 set wr_singlescale
 set wr_vecnames
 wrdata step.txt clk out common
