@@ -96,7 +96,7 @@ Electrical characteristics
 
 Each row below is a row of the sign-off configuration. Unless a row says otherwise, it is held at three corners, tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low). Minimum and maximum are taken over those corners, and typical is the tt figure. For the mismatch rows, minimum and maximum are taken over the fixed seeds at tt and typical is their mean. Where the tt figure is itself the extreme, the cell names the corner. Figures are differential (OUTP - OUTN) unless the row says otherwise.
 
-"Extracted core" means that the core was simulated from the netlist that Magic extracts from its layout, with the bias block, clock generator, stimulus and analyzer as schematics. The runs are listed at the end of this manual. Runs CI and C1 to C3 simulate the same netlists at the same corners and give the same figures, and the table cites the corner runs because they record every corner. The model rows compare the model with the extracted core, and the flow rows come from the sequencer's routed layout.
+"Extracted core" means that the core was simulated from the netlist that Magic extracts from its layout, with the bias block, clock generator, stimulus and analyzer as schematics. The runs are listed at the end of this manual. Runs CI and C1 to C3 simulate the same netlists at the same corners and agree to the digits printed here, and the table cites the corner runs because they record every corner. The model rows compare the model with the extracted core, and the flow rows come from the sequencer's routed layout.
 
 .. list-table::
    :header-rows: 1
@@ -245,15 +245,15 @@ Each row below is a row of the sign-off configuration. Unless a row says otherwi
      - 0.0011 mV
      - tt
      - extracted core
-     - CI of commit 1986d8a
+     - CI
    * - THD of the real-number model against the transistors at the same corner
      - model_thd
      - at most 3 dB
-     - 0.02 dB
-     - 0.41 dB
+     - 0.01 dB
+     - 0.44 dB
      - tt
      - model and extracted core
-     - X1 to X3
+     - R1 to R3
    * - THD of the model fitted at the corner, on the test of the row thd
      - model_thd_limit
      - at most -62 dBc
@@ -261,7 +261,7 @@ Each row below is a row of the sign-off configuration. Unless a row says otherwi
      - -86.7 dBc
      - -69.3 dBc
      - model
-     - X1 to X3
+     - R1 to R3
    * - Failed checks of the self-checking sequencer bench around the model (36 checks)
      - logic_bench
      - 0
@@ -305,7 +305,7 @@ Each row below is a row of the sign-off configuration. Unless a row says otherwi
 
 CI runs the first 10 seeds of psrr and the first 20 of offset, as the rows ask, and its worst figures are 73.1 dB and 3.37 mV. The common-mode margin of stability_cm is the worse of four cases, sample and hold, each with the loop broken at the CMFB output and at the sink gates. The hold case sets it at tt and fast, and the sample case at slow, where the sample-phase margin is 84.1 degrees (runs S1 to S3).
 
-The model's parameters are fitted at each corner from short runs of the extracted core with the bias block and clock generator (held transfer over the swing, held values on ramps of both slopes at two supplies, a full-scale hold step), of the clock generator's edges and of the analyzer's trip points. The model then runs the test of the row thd, and the same bench runs that test on the transistors. Its THD is -86.7 dBc against -86.3 dBc at tt, -69.3 dBc against -69.3 dBc at slow, and -89.5 dBc against -89.8 dBc at fast (runs X1 to X3). The sequencer's flow uses the kit's ss_n40C_1v60 and ff_100C_1v95 Liberty, the nearest to the slow and fast corners, with a 200 ns clock and 0.5 ns of uncertainty.
+The model's parameters are fitted at each corner from short runs of the extracted core with the bias block and clock generator (held transfer over the swing, held values on ramps of both slopes at two supplies, a full-scale hold step), of the clock generator's edges and of the analyzer's trip points. The model then runs the test of the row thd, and the same bench runs that test on the transistors. Its THD is -86.7 dBc against -86.3 dBc at tt, -69.3 dBc against -69.3 dBc at slow, and -89.5 dBc against -89.8 dBc at fast (runs R1 to R3). The sequencer's flow uses the kit's ss_n40C_1v60 and ff_100C_1v95 Liberty, the nearest to the slow and fast corners, with a 200 ns clock and 0.5 ns of uncertainty.
 
 The VCM pin sinks 0.98 uA in normal operation at tt and 1.26 uA at fast (runs C1 and C3), 2.36 uA in test mode at tt (run D3), and 0.0098 nA in power-down at fast (run C3).
 
@@ -468,7 +468,7 @@ The self-test detects 46 of the 114 faults of the project's switch and capacitor
 Layout
 ------
 
-The core is drawn with gdstk and measures 67.2 um by 236.8 um (15,900 um²). The input pair is a common-centroid quad with dummies. The eight 250 fF MIM units of the two hold capacitors form a common-centroid array with a dummy ring. The folding sources and the common-mode sinks are interdigitated, and the CMFB sense and lift resistors are matched units placed side by side. Every port is labelled on metal in the top cell, including the loop-break ports OAP, OAN and CMO that the top level ties to OUTP, OUTN and CMC. In the CI run of commit 1986d8a, DRC found no violation, LVS matched 88 devices and 26 ports, and the capacitance-only extraction gave 1398 fF of wiring.
+The core is drawn with gdstk and measures 67.2 um by 236.8 um (15,900 um²). The input pair is a common-centroid quad with dummies. The eight 250 fF MIM units of the two hold capacitors form a common-centroid array with a dummy ring. The folding sources and the common-mode sinks are interdigitated, and the CMFB sense and lift resistors are matched units placed side by side. Every port is labelled on metal in the top cell, including the loop-break ports OAP, OAN and CMO that the top level ties to OUTP, OUTN and CMC. In run CI, DRC found no violation, LVS matched 88 devices and 26 ports, and the capacitance-only extraction gave 1398 fF of wiring.
 
 .. image:: sh_core_layout.png
    :alt: layout of the core
@@ -483,15 +483,15 @@ Runs
    * - Run
      - What was run
    * - CI
-     - The CI script on a clean clone of commit 313108e, with ``signoff run`` on both sign-off configurations (2026-12-23)
+     - The CI script on a clean clone of commit 1e98559 with an empty HOME, in which ``signoff run`` ended SIGNOFF PASS on both sign-off configurations (2026-12-24)
    * - C1 to C3
      - The corner runs at tt, slow and fast, recorded in the document Corner runs
    * - M1 to M3
      - The mismatch runs of offset (100 seeds), psrr (30 seeds) and bist (30 seeds) at tt, recorded in the document Mismatch runs
    * - D1 to D3, X1
-     - ``make datasheet`` on a clean clone of commit 313108e, in 32 minutes on 8 cores shared with run CI. It runs ``signoff sim signoff/hohold.toml`` on the benches datasheet_hold (D1), datasheet_noise (D2), bist with ``--samples 0`` (D3) and model (X1), all at tt, and tools/datasheet.py, which drew the plots of this manual.
-   * - X1 to X3
-     - The model bench at tt, slow and fast in run CI, which gave the same figures as run X1 at tt
+     - ``make datasheet`` on a clean clone of commit 313108e, in 32 minutes on 8 cores shared with the CI run of that commit. It runs ``signoff sim signoff/hohold.toml`` on the benches datasheet_hold (D1), datasheet_noise (D2), bist with ``--samples 0`` (D3) and model (X1), all at tt, and tools/datasheet.py, which drew the plots of this manual.
+   * - R1 to R3
+     - ``signoff sim signoff/hohold.toml model`` at tt, slow and fast on commit 9693747, whose fit decks place the macro through the bench harness and the top level
    * - L1, F1
      - The logic and flow benches in run CI
    * - S1 to S3

@@ -136,11 +136,18 @@ The first transfer and ramp decks changed their inputs 50 ns after the CLK falli
 Model fit refused a slow hold
 -----------------------------
 
-With the planted starved reference diode at the slow corner, the output was still 24 mV from its final value when the hold was read, and the step fit found no points in its linear settling and stopped the model bench, so the row on the model's THD had no value to fail. The analyzer, starved as well, tripped its common-mode window at 5 mV on one side only, which the trip fit also refused. The step fit now fits the final value and the time constant together to the record after the step passes 60% when the hold has not settled, and the analyzer fit takes a window from the trips that it has. On the fault's slow records of run CI the model then reads -33.0 dBc, and on the clean records of the same run the fitted model still reads -69.31 dBc at slow and -86.71 dBc at tt, as before.
+With the planted starved reference diode at the slow corner, the output was still 24 mV from its final value when the hold was read, and the step fit found no points in its linear settling and stopped the model bench, so the row on the model's THD had no value to fail. The analyzer, starved as well, tripped its common-mode window at 5 mV on one side only, which the trip fit also refused. The step fit now fits the final value and the time constant together to the record after the step passes 60% when the hold has not settled, and the analyzer fit takes a window from the trips that it has. On the fault's slow records of the CI run of commit 313108e the model then reads -33.0 dBc, and on the clean records of the same run the fitted model still reads -69.31 dBc at slow and -86.71 dBc at tt, as before.
 
 CI past its two-hour limit
 --------------------------
 
-The CI run of commit a57bcf6 did not finish within the two hours that CI allows, and run CI had taken 129 minutes for hohold alone. Most of that work was transient runs of the whole macro: the bist bench at three corners and ten seeds, the coverage campaign of 115 runs, and seven 26.5 us THD runs, four in the thd bench and three in the model bench. The bist bench ran at reltol 1e-4 with a 0.5 ns step limit, which its latched verdict and margins of tens of mV do not need. It now runs at the default reltol of 1e-3 with a 1 ns step limit, as the coverage campaign's fault runs already did, and every deck uses the KLU solver except the noise deck, which asks for sparse.
+The CI run of commit a57bcf6 did not finish within the two hours that CI allows, and the CI run of commit 313108e had taken 129 minutes for hohold alone. Most of that work was transient runs of the whole macro: the bist bench at three corners and ten seeds, the coverage campaign of 115 runs, and seven 26.5 us THD runs, four in the thd bench and three in the model bench. The bist bench ran at reltol 1e-4 with a 0.5 ns step limit, which its latched verdict and margins of tens of mV do not need. It now runs at the default reltol of 1e-3 with a 1 ns step limit, as the coverage campaign's fault runs already did, and every deck uses the KLU solver except the noise deck, which asks for sparse.
 
-The decks of run CI were rerun eight at a time on 8 cores with signoff's start-up file. The bist deck at tt took 433 s as it was and 140 s with the new tolerance, step limit and solver, and its difference and common-mode margins read 87.950 and 307.611 mV as it was, 87.949 and 307.588 mV after. With KLU alone the thd deck at tt read -86.3003 dBc against -86.2996 dBc in run CI, the offset deck of seed 3 read 1.5476 mV against 1.54761 mV in 71 s against 98 s, and the psrr deck of seed 2 read 95.79 dB against 95.74 dB.
+The decks of that run were rerun eight at a time on 8 cores with signoff's start-up file. The bist deck at tt took 433 s as it was and 140 s with the new tolerance, step limit and solver, and its difference and common-mode margins read 87.950 and 307.611 mV as it was, 87.949 and 307.588 mV after. With KLU alone the thd deck at tt read -86.3003 dBc against -86.2996 dBc in run CI, the offset deck of seed 3 read 1.5476 mV against 1.54761 mV in 71 s against 98 s, and the psrr deck of seed 2 read 95.79 dB against 95.74 dB.
+
+In the CI run of commit 1e98559 the spec check took 56.1 minutes against 100.5 minutes before, and the whole CI run took 77.6 minutes.
+
+Model fit decks apart from the top level
+----------------------------------------
+
+The five fit decks of the model bench that simulate the whole macro typed out the top level themselves, with the bias block, clock generator, stimulus, wire capacitors and loop-break ties, and left the analyzer out. A change to spice/hohold.spice would not have reached the fitted parameters, and the outputs already missed the analyzer's input load that every transistor bench has. The decks now place the macro through the bench harness and spice/hohold.spice, as the thd bench does. With the analyzer's load the fitted third-order term at tt moved from -55.9 to -52.0 ppm/V² and the slew rate from 43.70 to 43.58 V/us. The model's THD against the transistors' reads -86.74 against -86.30 dBc at tt, -69.31 against -69.30 dBc at slow and -89.50 against -89.76 dBc at fast (runs R1 to R3 of the README, the model bench on commit 9693747).

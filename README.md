@@ -21,7 +21,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the elect
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 313108e with an empty HOME, on 8 cores on 2026-12-23 (run CI). Its `signoff run signoff/hohold.toml` met all 24 spec items and ended SIGNOFF FAIL on one planted fault, as told below, so `make test` stopped before `signoff run signoff/sh_core.toml`. The figures of sh_core come from the CI run of commit 1986d8a, which ended SIGNOFF PASS on the same layout. In every bench of that run the core, sh_core, is the netlist extracted from its layout by Magic, and the bias block, clock generator, stimulus and analyzer are schematics. signoff words each verdict as met on the schematic, because those four cells are. Each figure is the worst over the corners that its row names: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low), or over the fixed mismatch seeds at tt. The model rows compare the real-number model, fitted at each corner, with the extracted core, and the flow rows come from the sequencer's routed layout.
+The figures below come from one `.ci/run` on a clean clone of commit 1e98559 with an empty HOME, on 8 cores on 2026-12-24 (run CI), in which `signoff run` ended SIGNOFF PASS on both signoff/hohold.toml and signoff/sh_core.toml. The model rows come instead from runs R1 to R3, the model bench at tt, slow and fast on commit 9693747, which moved the model's fit decks onto the bench harness after run CI. In every bench of that run the core, sh_core, is the netlist extracted from its layout by Magic, and the bias block, clock generator, stimulus and analyzer are schematics. signoff words each verdict as met on the schematic, because those four cells are. Each figure is the worst over the corners that its row names: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low), or over the fixed mismatch seeds at tt. The model rows compare the real-number model, fitted at each corner, with the extracted core, and the flow rows come from the sequencer's routed layout.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
@@ -42,9 +42,9 @@ The figures below come from one `.ci/run` on a clean clone of commit 313108e wit
 | output_cm, the project's own row | at most 20 mV from VCM | 1.41 mV | fast | CI, extracted core |
 | thd_lowv, the project's own row, fast at 1.62 V | at most -62 dBc | -77.5 dBc | fast, 1.62 V | CI, extracted core |
 | settle_lowv, the project's own row, fast at 1.62 V | at most 0.7 mV | 0.0022 mV | fast, 1.62 V | CI, extracted core |
-| core_settle, sh_core alone with the bias and clock generator schematics | at most 0.7 mV | 0.0011 mV | tt | CI of commit 1986d8a, extracted core |
-| model_thd, model THD against the transistors at the same corner | at most 3 dB | 0.41 dB (-86.71 against -86.30 dBc) | tt | CI, model and extracted core |
-| model_thd_limit, the project's own row, the model's THD | at most -62 dBc | -69.31 dBc | slow | CI, model |
+| core_settle, sh_core alone with the bias and clock generator schematics | at most 0.7 mV | 0.0011 mV | tt | CI, extracted core |
+| model_thd, model THD against the transistors at the same corner | at most 3 dB | 0.44 dB (-86.74 against -86.30 dBc) | tt | R1, model and extracted core |
+| model_thd_limit, the project's own row, the model's THD | at most -62 dBc | -69.31 dBc | slow | R2, model |
 | logic_bench, failed checks of the sequencer testbench (36 checks) | 0 | 0 | | CI, RTL and model |
 | logic_reset, sequencer outputs unknown after reset | 0 | 0 | | CI, RTL |
 | flow_setup_slow, flow_setup_fast | at least 0 ns | 156.85 ns | slow | CI, routed sequencer |
@@ -56,14 +56,14 @@ The bist bench also prints the stimulus levels, the least margin of each pair of
 | Corner | VTCM low / VDD | VTCM high / VDD | Difference margin | Common-mode margin | Peak common-mode excursion from VCM | VCM pin current |
 |---|---|---|---|---|---|---|
 | tt | 0.3520 | 0.5483 | 88 mV | 308 mV | 25.4 mV | 2.36 uA |
-| slow | 0.3548 | 0.5461 | 94 mV | 282 mV | 27.2 mV | 1.76 uA |
+| slow | 0.3548 | 0.5461 | 94 mV | 282 mV | 27.3 mV | 1.76 uA |
 | fast | 0.3505 | 0.5492 | 75 mV | 299 mV | 31.6 mV | 3.07 uA |
 
 The VCM pin carries 0.98 uA in normal operation at tt (power bench, run CI) and 1.26 uA at fast (power bench, run C3 of doc/corners.rst), and 0.0098 nA in power-down at fast (standby bench, run CI).
 
 The self-test detects 46 of the 114 faults of the list, planted in the extracted core, the same count as on the schematic. Of the 68 misses, 46 are opens in one device of a transmission gate, whose partner still conducts. Four are a hold capacitor 30% high or low, which changes nothing that a flip-around hold produces, since the held voltage is the sampled charge over the same capacitor. The other 18 are shorts, among them S4 shorted, which leaves the outputs equal as they are anyway in test mode. S1n is outside the test path, as planned, and accounts for 14 of the misses. The coverage command prints every miss by name.
 
-Four faults are planted, each a patch applied to a copy of the project. In run CI, crossed_output_ties, a patch that swaps the output ties at the top level, moved function_typ to 2313.83 mV, and single_stage_start, which reads start from one synchroniser stage so that a short pulse starts a run, made the sequencer testbench report failures. quad_gate_landing, a patch that lands one gate of the input quad on the wrong input in the layout script, failed LVS of sh_core in the CI run of commit 1986d8a. starved_reference_diode draws the unit diode of the reference current four times too wide, which starves every bias line. In run CI the model bench read -50.39 dBc at tt (-51.63 dBc on the transistors), but at slow the fit stopped on the unsettled hold, so signoff judged the fault not caught and ended SIGNOFF FAIL. The fit now handles an unsettled hold and a starved analyzer (doc/design_notes.rst), and on the fault's slow records of run CI the model reads -33.0 dBc against the -62 dBc limit. `signoff sim signoff/hohold.toml model --corner slow` on a clean clone of commit 297d400 with the patch applied read -32.97 dBc there, which misses model_thd_limit. `signoff run signoff/sh_core.toml` on a clean clone of 297d400 with an empty HOME ended SIGNOFF PASS. The whole of `.ci/run` has not been repeated since the change.
+Four faults are planted, each a patch applied to a copy of the project, and run CI caught all four. crossed_output_ties, a patch that swaps the output ties at the top level, moved function_typ to 2313.83 mV. single_stage_start, which reads start from one synchroniser stage so that a short pulse starts a run, made the sequencer testbench report 3 failures. quad_gate_landing, a patch that lands one gate of the input quad on the wrong input in the layout script, failed LVS of sh_core. starved_reference_diode draws the unit diode of the reference current four times too wide, which starves every bias line. The model bench read -50.39 dBc at tt, -32.97 dBc at slow and -57.62 dBc at fast (-51.63, -40.94 and -58.99 dBc on the transistors), so model_thd_limit failed at every corner. With the patch applied to commit 9693747, the model bench at slow read -32.96 dBc.
 
 ### Runs outside CI
 
@@ -79,7 +79,7 @@ These runs were made on the same circuits and the extracted core, and are record
 
 ### CI time
 
-The `signoff run signoff/hohold.toml` of run CI took 129 minutes on 8 cores, against the aim of 30 minutes: 100.5 minutes for the spec check and 28 minutes for the planted faults. The model bench took about 40 minutes at each corner, with its transistor THD run beside five short block runs, coverage about 64 minutes, and thd 20 to 36 minutes a run. The fault check reruns the model bench at all three corners for starved_reference_diode. The checks of sh_core took about 1 minute in earlier runs. The CI run of commit 1986d8a, before the model, took 58.7 minutes.
+Run CI took 77.6 minutes on 8 cores, against the aim of 30 minutes. In `signoff run signoff/hohold.toml` the spec check took 56.1 minutes and the planted faults 20.4 minutes, and the checks of sh_core took about 1 minute. The spec check is bound by transient runs of the whole macro. Its last bench, the coverage campaign of 115 runs, started after 22 minutes and took 34 minutes beside the model bench, which took 21 to 24 minutes a corner, most of it in its own 26.5 us transistor THD run. For starved_reference_diode the fault check reruns the model bench at every corner, two corners at a time, about 10 minutes each. The CI run of commit a57bcf6 did not finish within the two hours that CI allows, and the section CI past its two-hour limit of the Design notes tells what was changed.
 
 ## Set-up
 
@@ -156,7 +156,7 @@ The sequencer (rtl/bist_seq.sv) runs on CLK and drives TM, TMC and CLR. A reques
 
 ## Layout
 
-layout/sh_core.py draws sh_core with gdstk into build/gds/sh_core.gds, 67.2 um by 236.8 um (15,900 um2). The input pair is a common-centroid quad with dummies. The eight MIM units of the two hold capacitors form a common-centroid array with a dummy ring. The folding sources, twelve fingers a side, and the common-mode sinks are interdigitated, and the CMFB sense and lift resistors are matched units side by side. Routing is by hand. Every port is labelled on metal in the top cell, including the loop-break ports OAP, OAN and CMO, which the top level ties to OUTP, OUTN and CMC and which the stability bench opens with its probes. In the CI run of commit 1986d8a, signoff's DRC found no violation, LVS matched 88 devices and 26 ports, and the C-only extraction gave 1398 fF of wiring.
+layout/sh_core.py draws sh_core with gdstk into build/gds/sh_core.gds, 67.2 um by 236.8 um (15,900 um2). The input pair is a common-centroid quad with dummies. The eight MIM units of the two hold capacitors form a common-centroid array with a dummy ring. The folding sources, twelve fingers a side, and the common-mode sinks are interdigitated, and the CMFB sense and lift resistors are matched units side by side. Routing is by hand. Every port is labelled on metal in the top cell, including the loop-break ports OAP, OAN and CMO, which the top level ties to OUTP, OUTN and CMC and which the stability bench opens with its probes. In run CI, signoff's DRC found no violation, LVS matched 88 devices and 26 ports, and the C-only extraction gave 1398 fF of wiring.
 
 ![sh_core layout](doc/sh_core_layout.png)
 
