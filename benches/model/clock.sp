@@ -17,7 +17,6 @@ xbench vdd_in inp_in inn_in clk_in pd_in tm_in tmc_in clr_in vdd outp outn fail 
 vinp inp_in 0 0.9
 vinn inn_in 0 0.9
 
-
 .control
 set num_threads=1
 save v(xbench.clk) v(xbench.xdut.p1e) v(xbench.xdut.p2)
