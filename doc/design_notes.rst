@@ -143,7 +143,7 @@ CI past its two-hour limit
 
 The CI run of commit a57bcf6 did not finish within the two hours that CI allows, and the CI run of commit 313108e had taken 129 minutes for hohold alone. Most of that work was transient runs of the whole macro: the bist bench at three corners and ten seeds, the coverage campaign of 115 runs, and seven 26.5 us THD runs, four in the thd bench and three in the model bench. The bist bench ran at reltol 1e-4 with a 0.5 ns step limit, which its latched verdict and margins of tens of mV do not need. It now runs at the default reltol of 1e-3 with a 1 ns step limit, as the coverage campaign's fault runs already did, and every deck uses the KLU solver except the noise deck, which asks for sparse.
 
-The decks of that run were rerun eight at a time on 8 cores with signoff's start-up file. The bist deck at tt took 433 s as it was and 140 s with the new tolerance, step limit and solver, and its difference and common-mode margins read 87.950 and 307.611 mV as it was, 87.949 and 307.588 mV after. With KLU alone the thd deck at tt read -86.3003 dBc against -86.2996 dBc in run CI, the offset deck of seed 3 read 1.5476 mV against 1.54761 mV in 71 s against 98 s, and the psrr deck of seed 2 read 95.79 dB against 95.74 dB.
+The decks of that run were rerun eight at a time on 8 cores with signoff's start-up file. The bist deck at tt took 433 s as it was and 140 s with the new tolerance, step limit and solver, and its difference and common-mode margins read 87.950 and 307.611 mV as it was, 87.949 and 307.588 mV after. With KLU alone the thd deck at tt read -86.3003 dBc against -86.2996 dBc in that run, the offset deck of seed 3 read 1.5476 mV against 1.54761 mV in 71 s against 98 s, and the psrr deck of seed 2 read 95.79 dB against 95.74 dB.
 
 In the CI run of commit 1e98559 the spec check took 56.1 minutes against 100.5 minutes before, and the whole CI run took 77.6 minutes.
 
