@@ -79,7 +79,7 @@ These runs were made on the same circuits and the extracted core, and are record
 
 ### CI time
 
-Run CI took 77.6 minutes on 8 cores, against the aim of 30 minutes. In `signoff run signoff/hohold.toml` the spec check took 56.1 minutes and the planted faults 20.4 minutes, and the checks of sh_core took about 1 minute. The spec check is bound by transient runs of the whole macro. Its last bench, the coverage campaign of 115 runs, started after 22 minutes and took 34 minutes beside the model bench, which took 21 to 24 minutes a corner, most of it in its own 26.5 us transistor THD run. For starved_reference_diode the fault check reruns the model bench at every corner, two corners at a time, about 10 minutes each. The CI run of commit a57bcf6 did not finish within the two hours that CI allows, and the section CI past its two-hour limit of the Design notes tells what was changed.
+Run CI took 77.6 minutes on 8 cores, against the aim of 30 minutes. In `signoff run signoff/hohold.toml` the spec check took 56.1 minutes and the planted faults 20.4 minutes, and the checks of sh_core took about 1 minute. The spec check is bound by transient runs of the whole macro. Its last bench, the coverage campaign of 115 runs, started after 22 minutes and took 34 minutes beside the model bench, which took 21 to 24 minutes a corner, most of it in its own 26.5 us transistor THD run. For starved_reference_diode the fault check reruns the model bench at every corner, two corners at a time, about 10 minutes each. The CI run of commit 93a1adc, which adds the change of the model's fit decks, exited 0 after 95.2 minutes on the same machine, with 59.4 minutes for the spec check and 34.3 minutes for the planted faults, where the model bench took about 19 minutes a corner for the same number of time points as in run CI. That run left about 25 minutes of the two-hour limit. The CI run of commit a57bcf6 did not finish within the two hours that CI allows, and the section CI past its two-hour limit of the Design notes tells what was changed.
 
 ## Set-up
 
