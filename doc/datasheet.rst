@@ -305,7 +305,7 @@ Each row below is a row of the sign-off configuration. Unless a row says otherwi
 
 CI runs the first 10 seeds of psrr and the first 20 of offset, as the rows ask, and its worst figures are 73.1 dB and 3.37 mV. The common-mode margin of stability_cm is the worse of four cases, sample and hold, each with the loop broken at the CMFB output and at the sink gates. The hold case sets it at tt and fast, and the sample case at slow, where the sample-phase margin is 84.1 degrees (runs S1 to S3).
 
-The model's parameters are fitted at each corner from short runs of the extracted core with the bias block and clock generator (held transfer over the swing, held values on ramps of both slopes at two supplies, a full-scale hold step), of the clock generator's edges and of the analyzer's trip points. The model then runs the test of the row thd, and the same bench runs that test on the transistors. Its THD is -86.7 dBc against -86.3 dBc at tt, -69.3 dBc against -69.3 dBc at slow, and -89.5 dBc against -89.8 dBc at fast (runs R1 to R3). The sequencer's flow uses the kit's ss_n40C_1v60 and ff_100C_1v95 Liberty, the nearest to the slow and fast corners, with a 200 ns clock and 0.5 ns of uncertainty.
+The model's parameters are fitted at each corner from short runs of the whole macro with the extracted core, placed as in every bench (held transfer over the swing, held values on ramps of both slopes at two supplies, a full-scale hold step, the clock generator's edges), and from a run of the analyzer with the bias block for its trip points. The model then runs the test of the row thd, and the same bench runs that test on the transistors. Its THD is -86.7 dBc against -86.3 dBc at tt, -69.3 dBc against -69.3 dBc at slow, and -89.5 dBc against -89.8 dBc at fast (runs R1 to R3). The sequencer's flow uses the kit's ss_n40C_1v60 and ff_100C_1v95 Liberty, the nearest to the slow and fast corners, with a 200 ns clock and 0.5 ns of uncertainty.
 
 The VCM pin sinks 0.98 uA in normal operation at tt and 1.26 uA at fast (runs C1 and C3), 2.36 uA in test mode at tt (run D3), and 0.0098 nA in power-down at fast (run C3).
 
