@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/hohold.toml
 
-.PHONY: typ bist test pytest signoff gmid logic sequencer flow model datasheet clean crossings corners mc resolution layout post picture
+.PHONY: typ bist test pytest signoff gmid logic sequencer flow model datasheet clean crossings corners mc resolution layout post picture ci-time
 
 typ: logic build/gds/sh_core.gds
 	signoff sim $(CONFIG) settle --corner tt
@@ -127,3 +127,13 @@ signoff: build/gds/sh_core.gds
 
 picture: build/gds/sh_core.gds
 	klayout -zz -r layout/render.py -rd gds=build/gds/sh_core.gds -rd png=doc/sh_core_layout.png
+
+CI_TIME := build/ci_time
+CI_COMMAND ?= $(MAKE) test
+CI_BEFORE ?=
+
+# the tests under /usr/bin/time, with the CPU time of every process read by its run folder
+ci-time:
+	rm -rf $(CI_TIME)
+	$(PYTHON) tools/ci_time.py measure --out $(CI_TIME) -- $(CI_COMMAND)
+	$(PYTHON) tools/ci_time.py report --run $(CI_TIME) --out doc/ci_time.rst $(if $(CI_BEFORE),--before $(CI_BEFORE))

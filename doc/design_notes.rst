@@ -151,3 +151,20 @@ Model fit decks apart from the top level
 ----------------------------------------
 
 The five fit decks of the model bench that simulate the whole macro typed out the top level themselves, with the bias block, clock generator, stimulus, wire capacitors and loop-break ties, and left the analyzer out. A change to spice/hohold.spice would not have reached the fitted parameters, and the outputs already missed the analyzer's input load that every transistor bench has. The decks now place the macro through the bench harness and spice/hohold.spice, as the thd bench does. With the analyzer's load the fitted third-order term at tt moved from -55.9 to -52.0 ppm/V² and the slew rate from 43.70 to 43.58 V/us. The model's THD against the transistors' reads -86.74 against -86.30 dBc at tt, -69.31 against -69.30 dBc at slow and -89.50 against -89.76 dBc at fast (runs R1 to R3 of the README, the model bench on commit 9693747).
+
+CI on two cores
+---------------
+
+A later machine, and its CI, may have 2 cores, and CI gets 120 minutes, so ``make test`` has to stay within about 200 CPU-minutes. A clean clone of commit 7ede436 ran ``make test`` in 486 CPU-minutes and 89 minutes of wall time on 8 cores (run B0, 2026-12-24), while the experiments below shared the machine. The readings of tools/ci_time.py, taken during that run, gave 209 CPU-minutes to the coverage campaign, 76 to the model bench, 54 to the planted starved reference diode, 44 to the thd bench and 28 to the bist bench. The cuts below keep every row, corner, seed, planted fault, bench and check. doc/ci_time.rst gives the measured run after them, with each touched figure before and after.
+
+The coverage campaign and the model bench now simulate the extracted core with its parallel fingers merged (hohold/netlist.py). Magic extracts each finger of a drawn transistor as a device of its own, 197 transistors in sh_core against 50 distinct ones. Fingers of one model, gate, body, W and L between the same two nets become one device with m, with the mean drain and source areas and perimeters, so the junctions keep their total size. Without mismatch that is the same circuit, and both benches refuse a run with mismatch, where the fingers would share one draw. The bist deck at tt took 108 CPU-seconds merged against 166 as extracted under the same load, and its difference and common-mode margins moved by 0.003 and 0.015 mV. The campaign on the merged core, with the bist deck's new step limit below, missed the same 68 faults as run B0.
+
+The campaign also runs one simulation for each circuit. The drain-source shorts of the two devices of a transmission gate join the same two nets, and the gate shorts of S1t and S2 on the two sides join the same nets as well, so 13 of the 114 faults take the verdict of an earlier fault. The command prints each such pair.
+
+The bist bench ends its run once DONE is high, where PASS has risen with it, and runs with a 5 ns step limit in place of 1 ns. The bist deck at tt took 87 CPU-seconds against 115 before, each on a core of its own, and its margins moved by less than 0.05 mV. The offset bench reads two holds after the four that it skips, in place of eight, and ends at 1.25 us. Over the 20 seeds of run B0 the held offset moves by at most 0.2 uV from the fifth hold on, and the mean of two holds differs from that of eight by at most 0.03 uV.
+
+The model bench compares the model with the transistors on a record of 68 samples holding 7 cycles, at 514.706 kHz, which takes 15 us in place of 26.5 us. The 1 MHz ripple then lies 0.4 bins below the second harmonic, as it does in the 128-sample record of the specification. The thd deck on that record read -86.27, -69.18 and -89.87 dBc at tt, slow and fast, against -86.30, -69.30 and -89.76 dBc on the 128-sample record in run B0. The model's own THD, which the rows model_thd_limit and model_thd_typ judge, is still taken on the 128-sample record. The planted starved reference diode is judged by the project's row model_thd_typ, the model's THD at tt alone, since a planted fault reruns its row at every corner that the row names.
+
+Four cuts were tried and not taken. A 59-sample record at 508.47 kHz read -85.11, -69.00 and -88.40 dBc, outside 0.5 dB of the 128-sample record at tt and fast, because the ripple then falls 0.2 bins from the second harmonic. A 2 ns step limit in the thd deck moved its THD at fast by 0.11 dB, more than the 0.1 dB to which the results table gives it, and a 1 ns limit saved about 6% of the run. Read from the records of run B0, ten samples in place of 25 in the psrr bench would move the rejection of seed 8 by 0.46 dB. Reading the wake bench's settled value 4 us after release rather than 8 us would change its figure at fast from 0.56 to 0.15 uV, since the held value still drifts there. The coverage campaign on the schematic core took 95 CPU-seconds a run against 108 merged, too small a saving to give up the extracted wiring.
+
+The merged and unmerged netlists are one circuit, so the difference between the model bench's figures on them is the numerical spread of those figures. The model's THD moved by 0.13 dB at tt, 0.07 dB at fast and less than 0.01 dB at slow, and the transistors' THD in the bench by 0.08, 0.04 and 0.02 dB. doc/ci_time.rst therefore judges the model's THD against a resolution of 0.2 dB, and the comparison figures against the 0.5 dB to which the shorter record is held.

@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hohold import measure
+from hohold import measure, netlist as netlists
 
 ROOT = Path(__file__).resolve().parent.parent
 SWITCHES = ("xs1np", "xs1tp", "xs2p", "xs3p", "xs1nn", "xs1tn", "xs2n", "xs3n", "xs4")
@@ -347,9 +347,9 @@ def standard_cell():
 
 
 def bist_deck(header, netlist_path, vdd):
-    """The bist bench, made to stop at the first FAIL that the sequencer counts, or when DONE rises.
+    """The bist bench, made to stop also at the first FAIL that the sequencer counts.
 
-    The sequencer counts FAIL only while CLR is low, so a latch left set from
+    The bench itself stops once DONE is high. The sequencer counts FAIL only while CLR is low, so a latch left set from
     before the run (its state at the operating point is not defined) is no
     detection.
     """
@@ -360,20 +360,21 @@ def bist_deck(header, netlist_path, vdd):
     lines = [f"hohold bist bench, fault run", f".include {header}", f".include {netlist_path}",
              ".include cell.spice"]
     for line in body:
-        if line.startswith(".include "):
-            line = f".include {ROOT / line.split()[1]}"
-        line = line.replace("$ROOT", str(ROOT))
+        line = netlists.project_paths(line)
         if line.strip().lower() == "set num_threads=1":
-            line += (f"\nstop when v(fail) > {0.5 * vdd} when v(xbench.clr) < {0.5 * vdd} when time > {START_TIME}"
-                     f"\nstop when v(done) > {0.9 * vdd}")
+            line += f"\nstop when v(fail) > {0.5 * vdd} when v(xbench.clr) < {0.5 * vdd} when time > {START_TIME}"
         lines.append(line)
     return "\n".join(lines) + "\n"
 
 
 def run(folder, header, netlist, vdd):
-    """Run the bist deck on netlist in folder and say whether FAIL was latched."""
+    """Run the bist deck on netlist in folder and say whether FAIL was latched.
+
+    The core's parallel fingers run as one device each, which gives the same
+    circuit in about two thirds of the time; the faults are planted before.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(netlist)
+    (folder / "cells.spice").write_text(netlists.merge_fingers(netlist))
     (folder / "cell.spice").write_text(standard_cell())
     deck = folder / "bist.sp"
     deck.write_text(bist_deck(header, folder / "cells.spice", vdd))
@@ -398,17 +399,42 @@ def verdict(table, vdd):
     return not table["pass"][-1] > level
 
 
-def judge(folder, header, netlist, fault, vdd):
+def judge(folder, header, netlist, vdd):
     """True or False as the self-test caught the fault, or the reason it could not be judged."""
     try:
-        return run(folder / fault.name, header, plant(netlist, fault), vdd)
+        return run(folder, header, netlist, vdd)
     except (CoverageError, measure.MeasurementError) as error:
         return str(error)
 
 
+def circuit(netlist):
+    """The netlist with each fault resistor's ends in one order, so that the same circuit reads the same."""
+    lines = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if words[:1] == ["rfault"] and len(words) == 4:
+            line = " ".join([words[0], *sorted(words[1:3], key=str.lower), words[3]])
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def collapse(netlist, faults):
+    """Each fault's planted netlist, and the first fault of the list that plants the same circuit.
+
+    The drain-source shorts of the two devices of a transmission gate join
+    the same two nets, so one simulation judges both.
+    """
+    planted = {fault: plant(netlist, fault) for fault in faults}
+    first = {}
+    same = {}
+    for fault in faults:
+        same[fault] = first.setdefault(circuit(planted[fault]), fault)
+    return planted, same
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="fault coverage of the hohold self-test")
-    parser.add_argument("--jobs", type=int, default=max(1, min(8, os.cpu_count() or 1)))
+    parser.add_argument("--jobs", type=int, default=max(1, min(8, len(os.sched_getaffinity(0)))))
     args = parser.parse_args(argv)
 
     try:
@@ -416,6 +442,8 @@ def main(argv=None):
         header = os.environ["SIGNOFF_HEADER"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        if not netlists.nominal(header):
+            raise ValueError("the faults are judged without mismatch, and this run has it")
     except (KeyError, OSError, ValueError) as error:
         print(f"error: coverage needs the signoff environment: {error}", file=sys.stderr)
         return 1
@@ -423,12 +451,17 @@ def main(argv=None):
     try:
         faults = fault_list(netlist)
         blocks = subcircuits(netlist)
-        where = "the extracted core" if "flip" not in blocks and is_extracted(blocks) else "the schematic"
+        where = ("the extracted core, whose parallel fingers run as one device each"
+                 if "flip" not in blocks and is_extracted(blocks) else "the schematic")
         print(f"faults are planted in {where}")
         if run(folder / "fault_free", header, netlist, vdd):
             raise CoverageError("the fault-free macro fails its self-test, so no fault can be judged")
+        planted, same = collapse(netlist, faults)
+        simulated = [fault for fault in faults if same[fault] is fault]
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            outcome = dict(zip(faults, pool.map(lambda fault: judge(folder, header, netlist, fault, vdd), faults)))
+            judged = dict(zip(simulated, pool.map(
+                lambda fault: judge(folder / fault.name, header, planted[fault], vdd), simulated)))
+        outcome = {fault: judged[same[fault]] for fault in faults}
     except (CoverageError, measure.MeasurementError) as error:
         print(f"error: coverage: {error}", file=sys.stderr)
         return 1
@@ -436,10 +469,14 @@ def main(argv=None):
     # a fault whose run cannot be judged counts as missed and is printed with its reason
     missed = [fault.name for fault in faults if outcome[fault] is not True]
     for fault in faults:
+        if same[fault] is not fault:
+            print(f"fault {fault.name} plants the same circuit as {same[fault].name} and takes its verdict")
+    for fault in faults:
         if outcome[fault] is False:
             print(f"missed fault {fault.name}")
         elif outcome[fault] is not True:
             print(f"unjudged fault {fault.name}: {outcome[fault]}")
+    print(f"simulated = {len(simulated)}")
     print(f"unjudged = {sum(1 for fault in faults if outcome[fault] not in (True, False))}")
     print(f"faults = {len(faults)}")
     print(f"detected = {len(faults) - len(missed)}")

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from hohold import fit, measure
+from hohold import fit, measure, netlist as netlists
+from hohold.netlist import project_paths
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ("transfer", "ramp", "ramp_supply", "step", "clock", "analyzer")
@@ -19,6 +20,13 @@ THD_SKIP = 4
 THD_FREQUENCY = 507.8125e3
 THD_AMPLITUDE = 1.4
 THD_SAMPLES = 128
+# The comparison with the transistors takes 68 samples of 7 cycles, 15 us in
+# place of 26.5 us. The 1 MHz ripple then lies 0.4 bins below the second
+# harmonic, as it does in the 128-sample record, and the transistors read the
+# same THD within 0.12 dB at tt, slow and fast.
+COMPARISON_SAMPLES = 68
+COMPARISON_CYCLES = 7
+COMPARISON_FREQUENCY = COMPARISON_CYCLES / (COMPARISON_SAMPLES * PERIOD)
 RIPPLE = 20e-3
 
 # The THD test never powers the macro down, so the wake-up constant is not fitted.
@@ -62,13 +70,6 @@ class ModelError(RuntimeError):
     pass
 
 
-def project_paths(line):
-    """A deck line with its project include and $ROOT made absolute, since decks run in their own folders."""
-    if line.startswith(".include ") and not line.split()[1].startswith("$"):
-        line = f".include {ROOT / line.split()[1]}"
-    return line.replace("$ROOT", str(ROOT))
-
-
 def complete(text, header, netlist):
     """A deck of benches/model with the corner's header and netlist filled in."""
     for token in ("$SIGNOFF_HEADER", "$SIGNOFF_NETLIST"):
@@ -79,8 +80,16 @@ def complete(text, header, netlist):
 
 
 def thd_deck(header, netlist):
-    """The thd bench with the corner's header and netlist, and its includes made absolute."""
-    lines = (ROOT / "benches/thd.sp").read_text().splitlines()
+    """The thd bench on the comparison record, with the corner's header and netlist and absolute includes."""
+    text = (ROOT / "benches/thd.sp").read_text()
+    stop = (THD_SKIP + COMPARISON_SAMPLES) * PERIOD + 0.25e-6
+    changes = {f"{THD_FREQUENCY / 1e3:.7g}k)": f"{COMPARISON_FREQUENCY / 1e3:.13g}k)",
+               "tran 0.1n 26.5u 0 0.5n": f"tran 0.1n {stop * 1e6:.4g}u 0 0.5n"}
+    for old, new in changes.items():
+        if old not in text:
+            raise ModelError(f"the thd bench no longer holds {old!r}, which the comparison record replaces")
+        text = text.replace(old, new)
+    lines = text.splitlines()
     deck = [lines[0] + ", model comparison", f".include {header}", f".include {netlist}"]
     deck += [project_paths(line) for line in lines[1:]]
     if not any(line.strip().lower() == "set num_threads=1" for line in deck):
@@ -105,8 +114,9 @@ def simulate(folder, name, text):
 
 def transistor_thd(path):
     table = measure.read_table(path, ["time", "clk", "out"])
-    _, held = measure.held_values(table["time"], table["clk"], table["out"], READ_DELAY, THD_SKIP, THD_SAMPLES)
-    return measure.thd_dbc(held, coherent_cycles(THD_FREQUENCY, THD_SAMPLES))
+    _, held = measure.held_values(table["time"], table["clk"], table["out"], READ_DELAY, THD_SKIP,
+                                  COMPARISON_SAMPLES)
+    return measure.thd_dbc(held, coherent_cycles(COMPARISON_FREQUENCY, COMPARISON_SAMPLES))
 
 
 def coherent_cycles(frequency_hz, samples):
@@ -185,14 +195,15 @@ def run_model(parameters, folder, frequency_hz=THD_FREQUENCY, amplitude_vpp=THD_
     return held
 
 
-def model_thd(parameters, folder, supply_v):
-    held = run_model(parameters, folder, supply_v=supply_v)
-    return measure.thd_dbc(held, coherent_cycles(THD_FREQUENCY, THD_SAMPLES))
+def model_thd(parameters, folder, supply_v, frequency_hz=THD_FREQUENCY, samples=THD_SAMPLES):
+    held = run_model(parameters, folder, frequency_hz=frequency_hz, samples=samples, supply_v=supply_v)
+    return measure.thd_dbc(held, coherent_cycles(frequency_hz, samples))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="fit the hohold model at one corner and compare its THD")
-    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once, at most 4")
+    parser.add_argument("--jobs", type=int, default=min(4, len(os.sched_getaffinity(0))),
+                        help="ngspice runs at once, at most 4")
     args = parser.parse_args(argv)
     jobs = min(max(args.jobs, 1), 4)
 
@@ -207,12 +218,18 @@ def main(argv=None):
         return 1
 
     # transistor THD first, since it is the longest run
+    # The core's parallel fingers run as one device each, the same circuit without mismatch.
     blocks = folder / "blocks"
     try:
+        if not netlists.nominal(header):
+            raise ModelError("the model is fitted without mismatch, and this run has it")
+        merged = folder / "cells_merged.spice"
+        merged.write_text(netlists.merge_fingers(netlist.read_text()))
+        netlist = merged
         runs = {"thd": (folder / "thd", thd_deck(header, netlist))}
         for name in DECKS:
             runs[name] = (blocks, complete((ROOT / f"benches/model/{name}.sp").read_text(), header, netlist))
-    except (OSError, ModelError) as error:
+    except (OSError, ValueError, ModelError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
     failures = []
@@ -234,14 +251,17 @@ def main(argv=None):
         parameters["wake_time_constant_ns"] = WAKE_TIME_CONSTANT_NS
         write_parameters(parameters, folder / PARAMETER_FILE)
         model = model_thd(folder / PARAMETER_FILE, folder / "model", vdd)
+        compared = model_thd(folder / PARAMETER_FILE, folder / "comparison", vdd,
+                             COMPARISON_FREQUENCY, COMPARISON_SAMPLES)
     except (measure.MeasurementError, fit.FitError, ModelError, OSError) as error:
         print(f"error: model: {error}", file=sys.stderr)
         return 1
 
-    print(f"model fitted at {corner} from the netlist that signoff hands over")
+    print(f"model fitted at {corner} from the netlist that signoff hands over, its core's fingers merged")
     print(f"thd_dbc = {model:.4g}")
+    print(f"comparison_thd_dbc = {compared:.4g}")
     print(f"transistor_thd_dbc = {transistor:.4g}")
-    print(f"thd_error_db = {abs(model - transistor):.4g}")
+    print(f"thd_error_db = {abs(compared - transistor):.4g}")
     for printed, name, scale in FIGURES:
         print(f"{printed} = {scale * parameters[name]:.6g}")
     return 0

@@ -184,3 +184,16 @@ def test_main_fails_without_the_signoff_environment(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert coverage.main([]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def test_faults_that_plant_the_same_circuit_share_one_run():
+    core = extracted_core()
+    faults = coverage.fault_list(core)
+    planted, same = coverage.collapse(core, faults)
+    by_name = {fault.name: fault for fault in faults}
+    # both devices of a transmission gate join its two nets
+    assert same[by_name["xs4.xp.short_ds"]] is by_name["xs4.xn.short_ds"]
+    assert same[by_name["xs4.xn.short_ds"]] is by_name["xs4.xn.short_ds"]
+    assert same[by_name["xs4.xp.short_gd"]] is by_name["xs4.xp.short_gd"]
+    assert all(coverage.circuit(planted[fault]) == coverage.circuit(planted[same[fault]]) for fault in faults)
+    assert len({same[fault] for fault in faults}) < len(faults)

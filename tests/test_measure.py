@@ -366,3 +366,24 @@ def test_function_reports_an_inverted_hold_as_a_large_error(tmp_path):
     figures = post.function(measure.read_table(path, post.BENCHES["function"][1]))
     assert figures["error_mv"] > 1000
     assert "aperture_ns" not in figures
+
+
+def cut_at(record, instant):
+    keep = record["time"] <= instant
+    return {name: values[keep] for name, values in record.items()}
+
+
+def test_bist_record_stopped_once_done_is_high(tmp_path):
+    record = cut_at(bist_record(), 333e-9 + 26.5 * PERIOD)
+    path = write_table(tmp_path / "bist.txt", record)
+    figures = post.bist(measure.read_table(path, post.BENCHES["bist"][1]))
+    assert figures["pass"] == 1.0
+    assert figures["cycles"] == pytest.approx(26.0, abs=0.05)
+    path = write_table(tmp_path / "bist.txt", cut_at(bist_record(pass_level=0.0), 333e-9 + 26.5 * PERIOD))
+    assert post.bist(measure.read_table(path, post.BENCHES["bist"][1]))["pass"] == 0.0
+
+
+def test_bist_refuses_a_record_ended_before_any_result(tmp_path):
+    path = write_table(tmp_path / "bist.txt", cut_at(bist_record(), 333e-9 + 20 * PERIOD))
+    with pytest.raises(measure.MeasurementError):
+        post.bist(measure.read_table(path, post.BENCHES["bist"][1]))
