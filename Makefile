@@ -131,9 +131,10 @@ picture: build/gds/sh_core.gds
 CI_TIME := build/ci_time
 CI_COMMAND ?= $(MAKE) test
 CI_BEFORE ?=
+CI_LABEL ?=
 
 # the tests under /usr/bin/time, with the CPU time of every process read by its run folder
 ci-time:
 	rm -rf $(CI_TIME)
 	$(PYTHON) tools/ci_time.py measure --out $(CI_TIME) -- $(CI_COMMAND)
-	$(PYTHON) tools/ci_time.py report --run $(CI_TIME) --out doc/ci_time.rst $(if $(CI_BEFORE),--before $(CI_BEFORE))
+	$(PYTHON) tools/ci_time.py report --run $(CI_TIME) --out doc/ci_time.rst $(if $(CI_BEFORE),--before $(CI_BEFORE) --label "$(CI_LABEL)")

@@ -87,3 +87,23 @@ def test_measure_reads_its_children(tmp_path):
     busy = [row for row in rows if row["folder"] == "build/signoff/hohold/spec/busy/tt"]
     assert busy and max(float(row["cpu_s"]) for row in busy) >= 0.3
     assert ci_time.TIME_LINE.match((tmp_path / "out/time.txt").read_text().strip())
+
+
+def test_compare_judges_each_touched_figure_against_its_resolution(tmp_path):
+    for name, margin, missed in (("before", "87.95", "a"), ("after", "89.5", "a")):
+        run = tmp_path / name / "bist/tt"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"pass = 1\ncycles = 26.3407\nvtcm_low_ratio = 0.35\nvtcm_high_ratio = 0.55\n"
+                                      f"difference_margin_mv = {margin}\ncommon_margin_mv = 307.6\n"
+                                      "common_peak_mv = 25.4\nivcm_ua = 2.362\n")
+        coverage = tmp_path / name / "coverage/tt"
+        coverage.mkdir(parents=True)
+        (coverage / "command.log").write_text(f"missed fault {missed}\nunjudged = 0\ndetected_pct = 40\n")
+    rows = {row[0]: row for row in ci_time.compare(tmp_path / "before", tmp_path / "after")}
+    assert rows["bist.difference_margin_mv"][-1] == "no"
+    assert rows["bist.common_margin_mv"][-1] == "yes"
+    assert rows["coverage.detected_pct"][-1] == "yes"
+    assert ci_time.missed_faults(tmp_path / "after/coverage/tt") == ["a"]
+    (tmp_path / "after/bist/tt/post.log").write_text("pass = 1\n")
+    with pytest.raises(ci_time.TimeError):
+        ci_time.compare(tmp_path / "before", tmp_path / "after")

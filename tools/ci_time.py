@@ -68,9 +68,14 @@ def measure(command, root, out):
     child = subprocess.Popen(["/usr/bin/time", "-o", str(out / "time.txt"), "-f", TIME_FORMAT, *command],
                              cwd=root, stdout=log, stderr=subprocess.STDOUT)
     table = {}
+    cores = 0
     while child.poll() is None:
         now = time.monotonic()
         for key, (name, arguments, folder, cpu) in processes(child.pid).items():
+            try:
+                cores = max(cores, len(os.sched_getaffinity(key[0])))
+            except OSError:
+                pass
             if key in table:
                 table[key].update(cpu_s=cpu, last_seen=now)
             else:
@@ -86,7 +91,7 @@ def measure(command, root, out):
     (out / "run.txt").write_text(
         f"command = {' '.join(command)}\n"
         f"commit = {commit.stdout.strip()}{' with uncommitted changes' if dirty.stdout.strip() else ''}\n"
-        f"cores = {len(os.sched_getaffinity(0))}\n"
+        f"cores = {cores}\n"
         f"started = {started:%Y-%m-%dT%H:%M:%SZ}\n"
         f"ended = {ended:%Y-%m-%dT%H:%M:%SZ}\n"
         f"status = {child.returncode}\n")
@@ -113,7 +118,10 @@ def spice_number(text):
 
 
 def simulated_seconds(deck):
-    """Simulated time of one ngspice run: the end of its written record, or else its tran line's stop time."""
+    """Simulated time of one ngspice run: the end of its written record, or else its tran line's stop time.
+
+    A deck with no transient, such as an AC run, gives None.
+    """
     try:
         lines = deck.read_text().splitlines()
     except OSError as error:
@@ -131,8 +139,6 @@ def simulated_seconds(deck):
                     return float(last[0])
                 except (IndexError, ValueError):
                     pass
-    if stop is None:
-        raise TimeError(f"the deck {deck} has no tran line")
     return stop
 
 
@@ -260,7 +266,7 @@ def table(header, rows):
     return lines + [rule]
 
 
-def report(run, root, before=None):
+def report(run, root, before=None, label=None):
     meta = read_fields(run / "run.txt")
     line = (run / "time.txt").read_text().strip().splitlines()
     match = TIME_LINE.match(line[-1]) if line else None
@@ -274,9 +280,13 @@ def report(run, root, before=None):
     for (check, name), bench in sorted(found.items(), key=lambda item: (item[0][0], -item[1].cpu_s)):
         checks[check] = checks.get(check, 0.0) + bench.cpu_s
         if bench.simulations:
-            simulated = [1e6 * seconds for seconds, _ in bench.simulations]
-            each = f"{min(simulated):.2f}" if max(simulated) - min(simulated) < 0.01 else \
-                f"{min(simulated):.2f} to {max(simulated):.2f}"
+            simulated = [1e6 * seconds for seconds, _ in bench.simulations if seconds is not None]
+            if not simulated:
+                each = "no transient"
+            elif max(simulated) - min(simulated) < 0.01:
+                each = f"{min(simulated):.2f}"
+            else:
+                each = f"{min(simulated):.2f} to {max(simulated):.2f}"
             mean = sum(cpu for _, cpu in bench.simulations) / len(bench.simulations)
             rows.append([check, name, len(bench.simulations), each, f"{mean:.0f}", minutes(bench.cpu_s)])
         else:
@@ -322,7 +332,7 @@ def report(run, root, before=None):
             "---------------------------------",
             "",
             f"Each figure that the cuts touch, at each corner or seed, in the spec check of the run before the cuts "
-            f"(``{before}``) and of the run above. The resolution is the digit to which the results table of the "
+            f"({label or before}) and of the run above. The resolution is the digit to which the results table of the "
             "README gives the figure, or for the model bench the spread given in the section CI on two cores of "
             "the design notes, and the last column says whether the figure moved by no more than that.",
             "",
@@ -352,10 +362,11 @@ def main(argv=None):
     write.add_argument("--root", type=Path, default=ROOT)
     write.add_argument("--out", type=Path, required=True)
     write.add_argument("--before", type=Path, help="the spec folder of a run before the cuts, to compare figures")
+    write.add_argument("--label", help="the name of that run, as the documents give it")
     args = parser.parse_args(argv)
     if args.action == "report":
         try:
-            args.out.write_text(report(args.run, args.root.resolve(), args.before))
+            args.out.write_text(report(args.run, args.root.resolve(), args.before, args.label))
         except (TimeError, OSError) as error:
             print(f"error: ci_time: {error}", file=sys.stderr)
             return 1

@@ -79,7 +79,9 @@ These runs were made on the same circuits and the extracted core, and are record
 
 ### CI time
 
-Run CI took 77.6 minutes on 8 cores, against the aim of 30 minutes. In `signoff run signoff/hohold.toml` the spec check took 56.1 minutes and the planted faults 20.4 minutes, and the checks of sh_core took about 1 minute. The spec check is bound by transient runs of the whole macro. Its last bench, the coverage campaign of 115 runs, started after 22 minutes and took 34 minutes beside the model bench, which took 21 to 24 minutes a corner, most of it in its own 26.5 us transistor THD run. For starved_reference_diode the fault check reruns the model bench at every corner, two corners at a time, about 10 minutes each. The CI run of commit 93a1adc, which adds the change of the model's fit decks, exited 0 after 95.2 minutes on the same machine, with 59.4 minutes for the spec check and 34.3 minutes for the planted faults, where the model bench took about 19 minutes a corner for the same number of time points as in run CI. That run left about 25 minutes of the two-hour limit. The CI run of commit a57bcf6 did not finish within the two hours that CI allows, and the section CI past its two-hour limit of the Design notes tells what was changed.
+CI gets 120 minutes, and a later machine may have 2 cores, so `make test` is budgeted in CPU time, with an aim of at most 200 CPU-minutes. It is not yet met. On commit 2d5b69e, `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME (run T2) used 256.0 CPU-minutes and took 128.8 minutes, 8.8 minutes over the limit, and both configurations ended SIGNOFF PASS. `make test` on another clean clone of the same commit on the other 6 cores at the same time (run T6) used 329.1 CPU-minutes in 58.6 minutes. The CPU time of a run grows with the load on the machine: the thd deck took 804 CPU-seconds a run in T2 and 864 in T6, and about 500 to 650 on a machine with few other runs. The wall time on 8 cores of this commit was not measured alone. Before the cuts, `make test` on commit 7ede436 (run B0) used 486 CPU-minutes in 89 minutes on 8 cores shared with other runs.
+
+doc/ci_time.rst, written by `tools/ci_time.py` from run T2 (`make ci-time` runs and writes it), gives the CPU time of each bench and each check and every touched figure before and after the cuts, all within their resolution. In T2 the coverage campaign took 75.2 CPU-minutes, the thd bench 53.6, psrr 31.6, the model bench 28.1, bist 16.9, offset 10.5, wake 9.6 and the planted faults 10.2. The section CI on two cores of the Design notes gives each cut, its check, and the cuts that were tried and not taken.
 
 ## Set-up
 
@@ -115,6 +117,7 @@ Only SIGNOFF PASS is signed off. The last line of each `signoff run` decides: SI
 | `make sequencer` | the sequencer's self-checking testbench and reset test around the model |
 | `make flow` | the sequencer through the OpenROAD flow, with its slacks at slow and fast and its routing violations |
 | `make datasheet` | the runs behind the datasheet's plots, the model bench at tt, and the plots in doc/ |
+| `make ci-time` | `make test` under /usr/bin/time, with the CPU time of each bench, written to doc/ci_time.rst |
 
 The crossing, corner, mismatch, resolution and datasheet targets do not run in CI.
 
