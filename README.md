@@ -43,8 +43,9 @@ The figures below come from one `.ci/run` on a clean clone of commit 1e98559 wit
 | thd_lowv, the project's own row, fast at 1.62 V | at most -62 dBc | -77.5 dBc | fast, 1.62 V | CI, extracted core |
 | settle_lowv, the project's own row, fast at 1.62 V | at most 0.7 mV | 0.0022 mV | fast, 1.62 V | CI, extracted core |
 | core_settle, sh_core alone with the bias and clock generator schematics | at most 0.7 mV | 0.0011 mV | tt | CI, extracted core |
-| model_thd, model THD against the transistors at the same corner | at most 3 dB | 0.44 dB (-86.74 against -86.30 dBc) | tt | R1, model and extracted core |
-| model_thd_limit, the project's own row, the model's THD | at most -62 dBc | -69.31 dBc | slow | R2, model |
+| model_thd, model THD against the transistors at the same corner, on a 68-sample record | at most 3 dB | 0.36 dB (-89.52 against -89.88 dBc) | fast | T2, model and extracted core with merged fingers |
+| model_thd_limit, the project's own row, the model's THD | at most -62 dBc | -69.31 dBc | slow | T2, model |
+| model_thd_typ, the project's own row, the model's THD at tt | at most -62 dBc | -86.61 dBc | tt | T2, model |
 | logic_bench, failed checks of the sequencer testbench (36 checks) | 0 | 0 | | CI, RTL and model |
 | logic_reset, sequencer outputs unknown after reset | 0 | 0 | | CI, RTL |
 | flow_setup_slow, flow_setup_fast | at least 0 ns | 156.85 ns | slow | CI, routed sequencer |
@@ -63,7 +64,7 @@ The VCM pin carries 0.98 uA in normal operation at tt (power bench, run CI) and 
 
 The self-test detects 46 of the 114 faults of the list, planted in the extracted core, the same count as on the schematic. Of the 68 misses, 46 are opens in one device of a transmission gate, whose partner still conducts. Four are a hold capacitor 30% high or low, which changes nothing that a flip-around hold produces, since the held voltage is the sampled charge over the same capacitor. The other 18 are shorts, among them S4 shorted, which leaves the outputs equal as they are anyway in test mode. S1n is outside the test path, as planned, and accounts for 14 of the misses. The coverage command prints every miss by name.
 
-Four faults are planted, each a patch applied to a copy of the project, and run CI caught all four. crossed_output_ties, a patch that swaps the output ties at the top level, moved function_typ to 2313.83 mV. single_stage_start, which reads start from one synchroniser stage so that a short pulse starts a run, made the sequencer testbench report 3 failures. quad_gate_landing, a patch that lands one gate of the input quad on the wrong input in the layout script, failed LVS of sh_core. starved_reference_diode draws the unit diode of the reference current four times too wide, which starves every bias line. The model bench read -50.39 dBc at tt, -32.97 dBc at slow and -57.62 dBc at fast (-51.63, -40.94 and -58.99 dBc on the transistors), so model_thd_limit failed at every corner. With the patch applied to commit 9693747, the model bench at slow read -32.96 dBc.
+Four faults are planted, each a patch applied to a copy of the project, and run CI caught all four. crossed_output_ties, a patch that swaps the output ties at the top level, moved function_typ to 2313.83 mV. single_stage_start, which reads start from one synchroniser stage so that a short pulse starts a run, made the sequencer testbench report 3 failures. quad_gate_landing, a patch that lands one gate of the input quad on the wrong input in the layout script, failed LVS of sh_core. starved_reference_diode draws the unit diode of the reference current four times too wide, which starves every bias line. It is judged by the project's row model_thd_typ, the model's THD at tt, since a planted fault reruns its row at each corner that the row names. In run T2 the model bench with the patch read -50.21 dBc (-51.64 dBc on the transistors), so model_thd_typ failed. Before that change it failed model_thd_limit at every corner in run CI, at -50.39, -32.97 and -57.62 dBc.
 
 ### Runs outside CI
 
