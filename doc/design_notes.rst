@@ -150,7 +150,7 @@ In the CI run of commit 1e98559 the spec check took 56.1 minutes against 100.5 m
 Model fit decks apart from the top level
 ----------------------------------------
 
-The five fit decks of the model bench that simulate the whole macro typed out the top level themselves, with the bias block, clock generator, stimulus, wire capacitors and loop-break ties, and left the analyzer out. A change to spice/hohold.spice would not have reached the fitted parameters, and the outputs already missed the analyzer's input load that every transistor bench has. The decks now place the macro through the bench harness and spice/hohold.spice, as the thd bench does. With the analyzer's load the fitted third-order term at tt moved from -55.9 to -52.0 ppm/V² and the slew rate from 43.70 to 43.58 V/us. The model's THD against the transistors' reads -86.74 against -86.30 dBc at tt, -69.31 against -69.30 dBc at slow and -89.50 against -89.76 dBc at fast (runs R1 to R3 of the README, the model bench on commit 9693747).
+The five fit decks of the model bench that simulate the whole macro typed out the top level themselves, with the bias block, clock generator, stimulus, wire capacitors and loop-break ties, and left the analyzer out. A change to spice/hohold.spice would not have reached the fitted parameters, and the outputs already missed the analyzer's input load that every transistor bench has. The decks now place the macro through the bench harness and spice/hohold.spice, as the thd bench does. With the analyzer's load the fitted third-order term at tt moved from -55.9 to -52.0 ppm/V² and the slew rate from 43.70 to 43.58 V/us. The model's THD against the transistors' reads -86.74 against -86.30 dBc at tt, -69.31 against -69.30 dBc at slow and -89.50 against -89.76 dBc at fast (the model bench at tt, slow and fast on commit 9693747).
 
 CI on two cores
 ---------------

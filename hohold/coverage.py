@@ -349,9 +349,9 @@ def standard_cell():
 def bist_deck(header, netlist_path, vdd):
     """The bist bench, made to stop also at the first FAIL that the sequencer counts.
 
-    The bench itself stops once DONE is high. The sequencer counts FAIL only while CLR is low, so a latch left set from
-    before the run (its state at the operating point is not defined) is no
-    detection.
+    The bench itself stops once DONE is high. The sequencer counts FAIL only
+    while CLR is low, so a latch left set from before the run (its state at
+    the operating point is not defined) is no detection.
     """
     text = (ROOT / "benches/bist.sp").read_text()
     if START_REQUEST not in text:
@@ -370,8 +370,8 @@ def bist_deck(header, netlist_path, vdd):
 def run(folder, header, netlist, vdd):
     """Run the bist deck on netlist in folder and say whether FAIL was latched.
 
-    The core's parallel fingers run as one device each, which gives the same
-    circuit in about two thirds of the time; the faults are planted before.
+    The faults are planted first. The core's parallel fingers then run as one
+    device each, which gives the same circuit in about two thirds of the time.
     """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(netlists.merge_fingers(netlist))

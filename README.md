@@ -21,7 +21,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the elect
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 1e98559 with an empty HOME, on 8 cores on 2026-12-24 (run CI), in which `signoff run` ended SIGNOFF PASS on both signoff/hohold.toml and signoff/sh_core.toml. The model rows come instead from runs R1 to R3, the model bench at tt, slow and fast on commit 9693747, which moved the model's fit decks onto the bench harness after run CI. In every bench of that run the core, sh_core, is the netlist extracted from its layout by Magic, and the bias block, clock generator, stimulus and analyzer are schematics. signoff words each verdict as met on the schematic, because those four cells are. Each figure is the worst over the corners that its row names: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low), or over the fixed mismatch seeds at tt. The model rows compare the real-number model, fitted at each corner, with the extracted core, and the flow rows come from the sequencer's routed layout.
+The figures below come from one `.ci/run` on a clean clone of commit 1e98559 with an empty HOME, on 8 cores on 2026-12-24 (run CI), in which `signoff run` ended SIGNOFF PASS on both signoff/hohold.toml and signoff/sh_core.toml. The model rows come instead from run T2, the CI run of commit 2d5b69e on two cores (section CI time), after the model bench moved to a shorter comparison record. In every bench of that run the core, sh_core, is the netlist extracted from its layout by Magic, and the bias block, clock generator, stimulus and analyzer are schematics. signoff words each verdict as met on the schematic, because those four cells are. Each figure is the worst over the corners that its row names: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low), or over the fixed mismatch seeds at tt. The model rows compare the real-number model, fitted at each corner, with the extracted core, and the flow rows come from the sequencer's routed layout.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
