@@ -16,7 +16,7 @@ xbench vdd_in inp_in inn_in clk_in pd_in tm_in tmc_in clr_in vdd outp outn fail 
 .control
 set num_threads=1
 save v(xbench.clk) v(outp) v(outn) v(vdd)
-tran 0.1n 6.1u 0 0.5n
+tran 0.1n 2.7u 0 0.5n
 let clk = v(xbench.clk)
 let out = v(outp) - v(outn)
 let vdd = v(vdd)

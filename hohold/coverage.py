@@ -351,7 +351,9 @@ def bist_deck(header, netlist_path, vdd):
 
     The bench itself stops once DONE is high. The sequencer counts FAIL only
     while CLR is low, so a latch left set from before the run (its state at
-    the operating point is not defined) is no detection.
+    the operating point is not defined) is no detection. Device bypass skips
+    the devices whose terminals have not moved, which takes a fifth off each
+    run; the campaign judged every fault the same with and without it.
     """
     text = (ROOT / "benches/bist.sp").read_text()
     if START_REQUEST not in text:
@@ -363,6 +365,7 @@ def bist_deck(header, netlist_path, vdd):
         line = netlists.project_paths(line)
         if line.strip().lower() == "set num_threads=1":
             line += f"\nstop when v(fail) > {0.5 * vdd} when v(xbench.clr) < {0.5 * vdd} when time > {START_TIME}"
+            line += "\noption bypass=1"
         lines.append(line)
     return "\n".join(lines) + "\n"
 
@@ -453,7 +456,7 @@ def main(argv=None):
         blocks = subcircuits(netlist)
         where = ("the extracted core, whose parallel fingers run as one device each"
                  if "flip" not in blocks and is_extracted(blocks) else "the schematic")
-        print(f"faults are planted in {where}")
+        print(f"faults are planted in {where}, and each run bypasses the devices whose terminals have not moved")
         if run(folder / "fault_free", header, netlist, vdd):
             raise CoverageError("the fault-free macro fails its self-test, so no fault can be judged")
         planted, same = collapse(netlist, faults)

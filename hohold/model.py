@@ -20,12 +20,12 @@ THD_SKIP = 4
 THD_FREQUENCY = 507.8125e3
 THD_AMPLITUDE = 1.4
 THD_SAMPLES = 128
-# The comparison with the transistors takes 68 samples of 7 cycles, 15 us in
+# The comparison with the transistors takes 48 samples of 5 cycles, 10.65 us in
 # place of 26.5 us. The 1 MHz ripple then lies 0.4 bins below the second
 # harmonic, as it does in the 128-sample record, and the transistors read the
-# same THD within 0.12 dB at tt, slow and fast.
-COMPARISON_SAMPLES = 68
-COMPARISON_CYCLES = 7
+# same THD within 0.5 dB at tt, slow and fast (design notes, CI on two cores).
+COMPARISON_SAMPLES = 48
+COMPARISON_CYCLES = 5
 COMPARISON_FREQUENCY = COMPARISON_CYCLES / (COMPARISON_SAMPLES * PERIOD)
 RIPPLE = 20e-3
 
@@ -89,12 +89,10 @@ def thd_deck(header, netlist):
         if old not in text:
             raise ModelError(f"the thd bench no longer holds {old!r}, which the comparison record replaces")
         text = text.replace(old, new)
-    lines = text.splitlines()
-    deck = [lines[0] + ", model comparison", f".include {header}", f".include {netlist}"]
-    deck += [project_paths(line) for line in lines[1:]]
-    if not any(line.strip().lower() == "set num_threads=1" for line in deck):
-        raise ModelError("the thd bench lost set num_threads=1")
-    return "\n".join(deck) + "\n"
+    try:
+        return netlists.deck(text, header, netlist, ", model comparison")
+    except ValueError as error:
+        raise ModelError(str(error)) from error
 
 
 def simulate(folder, name, text):

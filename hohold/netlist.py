@@ -15,6 +15,15 @@ def project_paths(line):
     return line.replace("$ROOT", str(ROOT))
 
 
+def deck(text, header, netlist, title=""):
+    """A bench deck that runs in its own folder on the given header and netlist, its project paths absolute."""
+    lines = text.splitlines()
+    if not any(line.strip().lower() == "set num_threads=1" for line in lines):
+        raise ValueError(f"the deck {lines[0]!r} lacks set num_threads=1")
+    body = [project_paths(line) for line in lines[1:]]
+    return "\n".join([lines[0] + title, f".include {header}", f".include {netlist}", *body]) + "\n"
+
+
 def nominal(header):
     """True when the simulation header that signoff writes turns device mismatch off."""
     text = Path(header).read_text().lower()

@@ -17,8 +17,12 @@ from hohold import measure
 READ_DELAY = 90e-9
 THD_CYCLES = 13
 THD_SAMPLES = 128
-PSRR_BIN = 5
-PSRR_SAMPLES = 25
+# Ten samples after three hold two periods of the 1 MHz ripple. Against 25 after
+# five they move the rejection by at most 0.51 dB over the ten seeds, less than the
+# 0.63 dB that halving the tolerance moves it (design notes, CI on two cores).
+PSRR_SKIP = 3
+PSRR_BIN = 2
+PSRR_SAMPLES = 10
 OFFSET_SKIP = 4
 OFFSET_SAMPLES = 2
 PERIOD = 200e-9
@@ -67,7 +71,8 @@ def thd(table):
 
 
 def psrr(table):
-    edges, held = measure.held_values(table["time"], table["clk"], table["out"], READ_DELAY, 5, PSRR_SAMPLES)
+    edges, held = measure.held_values(table["time"], table["clk"], table["out"], READ_DELAY, PSRR_SKIP,
+                                        PSRR_SAMPLES)
     supply = measure.sample(table["time"], table["vdd"], edges + READ_DELAY)
     return {"rejection_db": measure.rejection_db(supply, held, PSRR_BIN),
             "ripple_out_uv": 1e6 * measure.tone_amplitude(held, PSRR_BIN)}
@@ -194,6 +199,22 @@ BENCHES = {
 }
 
 
+def report(bench, path):
+    """Print the figures of one bench from its wrdata file; 1 on a missing, short or garbled file."""
+    compute, columns = BENCHES[bench]
+    try:
+        figures = compute(measure.read_table(path, columns))
+    except measure.MeasurementError as error:
+        print(f"error: {bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"error: {bench}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="print the figures of one hohold bench")
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -207,18 +228,7 @@ def main(argv=None):
             print("error: neither --file nor SIGNOFF_DIR is given", file=sys.stderr)
             return 1
         path = Path(folder) / f"{args.bench}.txt"
-    compute, columns = BENCHES[args.bench]
-    try:
-        figures = compute(measure.read_table(path, columns))
-    except measure.MeasurementError as error:
-        print(f"error: {args.bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"error: {args.bench}: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(args.bench, path)
 
 
 if __name__ == "__main__":

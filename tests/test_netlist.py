@@ -56,3 +56,17 @@ def test_nominal_reads_the_mismatch_switch(tmp_path):
     header.write_text(".param other=1\n")
     with pytest.raises(ValueError):
         netlist.nominal(header)
+
+
+def test_a_deck_gets_the_header_and_netlist_and_absolute_paths():
+    text = "title\n.include spice/hohold.spice\nad [a] [b] dut\n.model dut d_cosim sim_args=[\"$ROOT/x.vvp\"]\n" \
+           ".control\nset num_threads=1\n.endc\n"
+    lines = netlist.deck(text, "/run/header.spice", "/run/cells.spice", ", merged").splitlines()
+    assert lines[:3] == ["title, merged", ".include /run/header.spice", ".include /run/cells.spice"]
+    assert lines[3] == f".include {netlist.ROOT / 'spice/hohold.spice'}"
+    assert str(netlist.ROOT / "x.vvp") in lines[5]
+
+
+def test_a_deck_on_more_than_one_thread_is_refused():
+    with pytest.raises(ValueError):
+        netlist.deck("title\n.control\n.endc\n", "h", "n")

@@ -198,9 +198,14 @@ FIGURE_LINE = re.compile(r"^(?P<name>[a-z]\w*) = (?P<value>[-+0-9.eE]+|nan|inf)$
 MISSED_LINE = re.compile(r"^(missed|unjudged) fault (?P<name>\S+?):?(\s|$)")
 
 # figures that a cut of CI time touches, each with its resolution: the digit to
-# which the README's results table gives it, and for the model bench the spread
-# that the design notes give (section CI on two cores)
+# which the README's results table gives it, and for the model bench and psrr
+# the spread that the design notes give (section CI on two cores)
 RESOLUTIONS = (
+    ("thd", "thd_dbc", 0.1, "dB"),
+    ("psrr", "rejection_db", 0.63, "dB"),
+    ("function", "error_mv", 0.01, "mV"),
+    ("function", "cm_error_mv", 0.01, "mV"),
+    ("power", "iactive_ma", 0.001, "mA"),
     ("offset", "offset_mv", 0.01, "mV"),
     ("bist", "pass", 0.0, ""),
     ("bist", "cycles", 0.01, "cycles"),

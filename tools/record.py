@@ -4,7 +4,7 @@ Each run folder is the --out folder of one `signoff sim` run made by a make
 target, which also leaves sim.log (what signoff printed) and record.txt (the
 command, its start and end, and its exit status) in it. Verdicts are signoff's
 row lines; values come from spec/values.csv, and figures without a row from
-the `name = value` lines of each bench's run.log and post.log.
+the `name = value` lines of each bench's run.log, post.log or command.log.
 """
 
 import argparse
@@ -175,9 +175,9 @@ def bench_folders(run, bench):
 
 
 def figures(folder):
-    """The `name = value` figures that a deck or its post script printed; the last one of a name stands."""
+    """The `name = value` figures that a deck, its post script or a command printed; the last one of a name stands."""
     found = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = folder / name
         if path.exists():
             for line in path.read_text(errors="replace").splitlines():
@@ -188,9 +188,10 @@ def figures(folder):
 
 
 def duration(folder):
-    """Seconds from the writing of the deck to the last log of the run."""
-    start = folder / "run.sp"
-    ends = [path.stat().st_mtime for path in (folder / "run.log", folder / "post.log") if path.exists()]
+    """Seconds from the writing of the deck or command line to the last log of the run."""
+    start = folder / "run.sp" if (folder / "run.sp").exists() else folder / "command.log.cmd"
+    ends = [path.stat().st_mtime for path in (folder / "run.log", folder / "post.log", folder / "command.log")
+            if path.exists()]
     if not start.exists() or not ends:
         return None
     return max(ends) - start.stat().st_mtime
