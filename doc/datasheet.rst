@@ -317,7 +317,7 @@ The hold below is the last of five periods with a full-scale DC input (1.25 V on
 .. image:: datasheet_hold.png
    :alt: held output and its settling error in one hold, extracted core at tt
 
-The spectrum and the THD sweeps below come from the real-number model fitted at tt (run X1), because records of this length are too long for a transistor run. The spectrum holds 1024 samples of a 1.4 Vpp sine at 502.9 kHz (103 cycles) with the 20 mVpp ripple, and its THD is -88.4 dBc. The squares are the thd bench on the extracted core at the three corners (run CI). The step at 507.8 kHz comes from the ripple, whose products fall near the harmonic bins of 13 cycles in 128 samples.
+The spectrum and the THD sweeps below come from the real-number model fitted at tt (run X2), because records of this length are too long for a transistor run. The spectrum holds 1024 samples of a 1.4 Vpp sine at 502.9 kHz (103 cycles) with the 20 mVpp ripple, and its THD is -88.3 dBc. The squares are the thd bench on the extracted core at the three corners (run CI). The step at 507.8 kHz comes from the ripple, whose products fall near the harmonic bins of 13 cycles in 128 samples.
 
 .. image:: datasheet_spectrum.png
    :alt: output spectrum of 1024 held samples from the model
@@ -488,8 +488,8 @@ Runs
      - The corner runs at tt, slow and fast, recorded in the document Corner runs
    * - M1 to M3
      - The mismatch runs of offset (100 seeds), psrr (30 seeds) and bist (30 seeds) at tt, recorded in the document Mismatch runs
-   * - D1 to D3, X1
-     - ``make datasheet`` on a clean clone of commit 313108e, in 32 minutes on 8 cores shared with the CI run of that commit. It runs ``signoff sim signoff/hohold.toml`` on the benches datasheet_hold (D1), datasheet_noise (D2), bist with ``--samples 0`` (D3) and model (X1), all at tt, and tools/datasheet.py, which drew the plots of this manual.
+   * - D1 to D3, X2
+     - ``make datasheet`` in a checkout of commit bc9dba5 whose only uncommitted change was to the design notes, in 11 minutes on 3 of 8 cores shared with the corner runs C1 to C3. It runs ``signoff sim signoff/hohold.toml`` on the benches datasheet_hold (D1), datasheet_noise (D2), bist with ``--samples 0`` (D3) and model (X2), all at tt, and tools/datasheet.py, which drew the plots of this manual.
    * - T2
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 2d5b69e with an empty HOME, in which ``signoff run`` ended SIGNOFF PASS on both sign-off configurations (2026-12-24)
    * - L1, F1

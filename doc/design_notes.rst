@@ -168,3 +168,15 @@ The model bench compares the model with the transistors on a record of 68 sample
 Four cuts were tried and not taken. A 59-sample record at 508.47 kHz read -85.11, -69.00 and -88.40 dBc, outside 0.5 dB of the 128-sample record at tt and fast, because the ripple then falls 0.2 bins from the second harmonic. A 2 ns step limit in the thd deck moved its THD at fast by 0.11 dB, more than the 0.1 dB to which the results table gives it, and a 1 ns limit saved about 6% of the run. Read from the records of run B0, ten samples in place of 25 in the psrr bench would move the rejection of seed 8 by 0.46 dB. Reading the wake bench's settled value 4 us after release rather than 8 us would change its figure at fast from 0.56 to 0.15 uV, since the held value still drifts there. The coverage campaign on the schematic core took 95 CPU-seconds a run against 108 merged, too small a saving to give up the extracted wiring.
 
 The merged and unmerged netlists are one circuit, so the difference between the model bench's figures on them is the numerical spread of those figures. The model's THD moved by 0.13 dB at tt, 0.07 dB at fast and less than 0.01 dB at slow, and the transistors' THD in the bench by 0.08, 0.04 and 0.02 dB. doc/ci_time.rst therefore judges the model's THD against a resolution of 0.2 dB, and the comparison figures against the 0.5 dB to which the shorter record is held.
+
+Run T2 still used 256.0 CPU-minutes, so a second set of cuts followed. Each was judged against runs of the touched benches on commit 46a4c2a, at every corner and seed of their rows, on 8 cores shared with the other runs of this paragraph (run B1), and against the same runs with the tolerance halved to reltol = 5e-5 (run H1) where the figure is far inside its limit. A figure's resolution is the larger of the digit to which the results table of the README gives it and the change that run H1 made.
+
+The first 4 us of the thd deck at tt show where the time goes. ngspice took 14,586 accepted and 3,226 rejected time points, 72 CPU-seconds, of which 48 went to loading the device equations. The 4 us of the bist deck took 10,477 accepted and 4,251 rejected points, and 88% of them fall within 10 ns after a CLK edge, where the clock generator and the comparators switch. Raising trtol or itl4 with an option line in the bist deck's control block left both counts unchanged, and gear integration took 29% more points in the thd deck.
+
+The benches function, thd and power, which run without mismatch, are now commands (hohold/bench.py) that run the same deck on the core with its parallel fingers merged, as the model bench and the coverage campaign already do. On the 4 us cut of the thd deck that took 52.8 CPU-seconds against 72.0, with 14,587 accepted time points against 14,586. Run A1 is the touched benches again after the cuts, on 8 cores shared in the same way. In it the thd bench read -86.22, -69.32 and -89.80 dBc at tt, slow and fast and -77.516 dBc at fast and 1.62 V, against -86.30, -69.30, -89.76 and -77.514 dBc in run B1, and the function bench's error moved by at most 0.006 mV. settle and wake stay plain decks. Their figures are below a microvolt, and merging moved the settle error at slow by 0.12 uV and the wake error at slow by 0.41 uV, more than run H1 moved them (0.05 and 0.19 uV).
+
+The coverage campaign runs each fault with device bypass, which skips the evaluation of a device whose terminal voltages have not moved beyond the tolerance. The campaign at tt on commit 46a4c2a and again with bypass missed the same 68 of its 114 faults, and took 3,757 CPU-seconds with bypass against 4,767 without, under different loads. The fault-free deck alone took 43.1 CPU-seconds with bypass against 54.8 without, side by side. Bypass moved that run's common-mode margin by 1.3 mV and its peak difference from 0.17 to 0.69 mV, so the bist bench itself runs without it, and so does the thd deck, whose held values it moved by up to 34 uV in the first 4 us.
+
+The psrr bench reads 10 held samples after 3 skipped, two periods of the 1 MHz ripple, and ends at 2.7 us in place of 6.1 us. Read from the records of run B1, that moves the rejection by at most 0.51 dB (seed 8, 83.57 against 84.07 dB) and that of seed 10, the worst, by 0.04 dB. Run H1 moved the rejection by up to 0.63 dB (seed 5), which is the resolution that doc/ci_time.rst uses for it. The run of ten seeds took 596 CPU-seconds against 1,330 in run B1, both three at a time.
+
+The model bench compares the model with the transistors on 48 samples holding 5 cycles, 10.65 us, where the ripple again lies 0.4 bins below the second harmonic. The thd deck on that record read -86.18, -69.09 and -90.17 dBc at tt, slow and fast, within 0.42 dB of the 128-sample record in run B1. In the model bench of run A1 the transistors read -86.22, -69.07 and -90.02 dBc against -86.30, -69.18 and -89.88 dBc on the 68-sample record, and thd_error_db moved by at most 0.05 dB.

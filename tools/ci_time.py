@@ -338,8 +338,8 @@ def report(run, root, before=None, label=None):
             "",
             f"Each figure that the cuts touch, at each corner or seed, in the spec check of the run before the cuts "
             f"({label or before}) and of the run above. The resolution is the digit to which the results table of the "
-            "README gives the figure, or for the model bench the spread given in the section CI on two cores of "
-            "the design notes, and the last column says whether the figure moved by no more than that.",
+            "README gives the figure, or for the model bench and psrr the spread given in the section CI on two "
+            "cores of the design notes, and the last column says whether the figure moved by no more than that.",
             "",
         ]
         text += table(["Figure", "Run", "Before", "After", "Moved", "Resolution", "Within"], compare(before, after))
