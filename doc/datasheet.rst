@@ -246,14 +246,14 @@ Each row below is a row of the sign-off configuration. Unless a row says otherwi
      - tt
      - extracted core
      - CI
-   * - THD of the real-number model against the transistors at the same corner, on a 68-sample record
+   * - THD of the real-number model against the transistors at the same corner, on a 48-sample record
      - model_thd
      - at most 3 dB
      - 0.01 dB
      - 0.22 dB
-     - 0.36 dB
+     - 0.40 dB
      - model and extracted core
-     - T2
+     - T3
    * - THD of the model fitted at the corner, on the test of the row thd
      - model_thd_limit, model_thd_typ (tt)
      - at most -62 dBc
@@ -261,7 +261,7 @@ Each row below is a row of the sign-off configuration. Unless a row says otherwi
      - -86.6 dBc
      - -69.3 dBc
      - model
-     - T2
+     - T3
    * - Failed checks of the self-checking sequencer bench around the model (36 checks)
      - logic_bench
      - 0
@@ -303,9 +303,9 @@ Each row below is a row of the sign-off configuration. Unless a row says otherwi
      - routed layout
      - F1
 
-CI runs the first 10 seeds of psrr and the first 20 of offset, as the rows ask, and its worst figures are 73.1 dB and 3.37 mV. The common-mode margin of stability_cm is the worse of four cases, sample and hold, each with the loop broken at the CMFB output and at the sink gates. The hold case sets it at tt and fast, and the sample case at slow, where the sample-phase margin is 84.1 degrees (runs S1 to S3).
+CI runs the first 10 seeds of psrr and the first 20 of offset, as the rows ask, and its worst figures are 73.2 dB and 3.37 mV (run T3). Run M2 read each seed's rejection from 25 held samples after 5 skipped, before the psrr bench was cut to 10 samples after 3, which moves the rejection by at most 0.51 dB over the first ten seeds (Design notes, section CI on two cores). The common-mode margin of stability_cm is the worse of four cases, sample and hold, each with the loop broken at the CMFB output and at the sink gates. The hold case sets it at tt and fast, and the sample case at slow, where the sample-phase margin is 84.1 degrees (runs S1 to S3).
 
-The model's parameters are fitted at each corner from short runs of the whole macro with the extracted core, placed as in every bench (held transfer over the swing, held values on ramps of both slopes at two supplies, a full-scale hold step, the clock generator's edges), and from a run of the analyzer with the bias block for its trip points. The model then runs the test of the row thd, where its THD is -86.6 dBc at tt, -69.3 dBc at slow and -89.4 dBc at fast (run T2). For the row model_thd the model and the transistors both run a shorter coherent record of 68 samples holding 7 cycles at 514.7 kHz with the same ripple, on which the transistors read within 0.12 dB of the 128-sample test (Design notes, section CI on two cores). On that record the model reads -86.5 dBc against -86.3 dBc at tt, -69.2 dBc against -69.2 dBc at slow, and -89.5 dBc against -89.9 dBc at fast (run T2). In these runs the core's parallel fingers are merged into one device each, which is the same circuit without mismatch. The sequencer's flow uses the kit's ss_n40C_1v60 and ff_100C_1v95 Liberty, the nearest to the slow and fast corners, with a 200 ns clock and 0.5 ns of uncertainty.
+The model's parameters are fitted at each corner from short runs of the whole macro with the extracted core, placed as in every bench (held transfer over the swing, held values on ramps of both slopes at two supplies, a full-scale hold step, the clock generator's edges), and from a run of the analyzer with the bias block for its trip points. The model then runs the test of the row thd, where its THD is -86.6 dBc at tt, -69.3 dBc at slow and -89.4 dBc at fast (run T3). For the row model_thd the model and the transistors both run a shorter coherent record of 48 samples holding 5 cycles at 520.8 kHz with the same ripple, on which the transistors read within 0.42 dB of the 128-sample test (Design notes, section CI on two cores). On that record the model reads -86.45 dBc against -86.22 dBc at tt, -69.06 dBc against -69.07 dBc at slow, and -89.61 dBc against -90.02 dBc at fast (run T3). In these runs the core's parallel fingers are merged into one device each, which is the same circuit without mismatch. The sequencer's flow uses the kit's ss_n40C_1v60 and ff_100C_1v95 Liberty, the nearest to the slow and fast corners, with a 200 ns clock and 0.5 ns of uncertainty.
 
 The VCM pin sinks 0.98 uA in normal operation at tt and 1.26 uA at fast (runs C1 and C3), 2.36 uA in test mode at tt (run D3), and 0.0098 nA in power-down at fast (run C3).
 
@@ -490,8 +490,8 @@ Runs
      - The mismatch runs of offset (100 seeds), psrr (30 seeds) and bist (30 seeds) at tt, recorded in the document Mismatch runs
    * - D1 to D3, X2
      - ``make datasheet`` in a checkout of commit bc9dba5 whose only uncommitted change was to the design notes, in 11 minutes on 3 of 8 cores shared with the corner runs C1 to C3. It runs ``signoff sim signoff/hohold.toml`` on the benches datasheet_hold (D1), datasheet_noise (D2), bist with ``--samples 0`` (D3) and model (X2), all at tt, and tools/datasheet.py, which drew the plots of this manual.
-   * - T2
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 2d5b69e with an empty HOME, in which ``signoff run`` ended SIGNOFF PASS on both sign-off configurations (2026-12-24)
+   * - T3
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 4d10fed with an empty HOME, in which ``signoff run`` ended SIGNOFF PASS on both sign-off configurations (2026-12-24)
    * - L1, F1
      - The logic and flow benches in run CI
    * - S1 to S3

@@ -21,38 +21,38 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the elect
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 1e98559 with an empty HOME, on 8 cores on 2026-12-24 (run CI), in which `signoff run` ended SIGNOFF PASS on both signoff/hohold.toml and signoff/sh_core.toml. The model rows come instead from run T2, the CI run of commit 2d5b69e on two cores (section CI time), after the model bench moved to a shorter comparison record. In every bench of that run the core, sh_core, is the netlist extracted from its layout by Magic, and the bias block, clock generator, stimulus and analyzer are schematics. signoff words each verdict as met on the schematic, because those four cells are. Each figure is the worst over the corners that its row names: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low), or over the fixed mismatch seeds at tt. The model rows compare the real-number model, fitted at each corner, with the extracted core, and the flow rows come from the sequencer's routed layout.
+The figures below come from one `.ci/run` on a clean clone of commit 4d10fed with an empty HOME, on 2 cores (`taskset -c 0,1`) on 2026-12-24 (run T3, section CI time), in which `signoff run` ended SIGNOFF PASS on both signoff/hohold.toml and signoff/sh_core.toml. In every bench of that run the core, sh_core, is the netlist extracted from its layout by Magic, and the bias block, clock generator, stimulus and analyzer are schematics. signoff words each verdict as met on the schematic, because those four cells are. Each figure is the worst over the corners that its row names: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low), or over the fixed mismatch seeds at tt. The model rows compare the real-number model, fitted at each corner, with the extracted core, and the flow rows come from the sequencer's routed layout.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
-| function_typ, held output minus sampled input | at most 10 mV | 1.88 mV | tt | CI, extracted core |
-| function, the same at every corner | at most 10 mV | 2.17 mV | fast | CI, extracted core |
-| settle, hold settling error at 90 ns | at most 0.7 mV | 0.0015 mV | fast | CI, extracted core |
-| thd, 128 samples with 20 mVpp supply ripple | at most -62 dBc | -69.3 dBc | slow | CI, extracted core |
-| psrr, worst of 10 seeds | at least 46 dB | 73.1 dB | tt, seed 10 | CI, extracted core |
-| offset, worst of 20 seeds | at most 8 mV | 3.37 mV | tt, seed 17 | CI, extracted core |
-| wake, first sample 3 us after power-down release | at most 0.7 mV | 0.00056 mV | fast | CI, extracted core |
-| iactive, analyzer off | at most 1.0 mA | 0.495 mA | tt | CI, extracted core |
-| standby (stretch) | at most 1 uA | 0.026 uA | fast | CI, extracted core |
-| stability_dm, differential phase margin in hold | at least 60 deg | 86.3 deg | slow | CI, extracted core |
-| stability_cm, common-mode phase margin, sample and hold | at least 45 deg | 73.2 deg | fast | CI, extracted core |
-| bist, pass within 32 cycles | pass | pass at 26.3 cycles | every corner | CI, extracted core |
-| bist_mc, 10 seeds | pass | pass | every seed | CI, extracted core |
-| coverage (stretch), switch and capacitor faults | at least 90% | 40.35% (46 of 114) | tt | CI, faults planted in the extracted core |
-| output_cm, the project's own row | at most 20 mV from VCM | 1.41 mV | fast | CI, extracted core |
-| thd_lowv, the project's own row, fast at 1.62 V | at most -62 dBc | -77.5 dBc | fast, 1.62 V | CI, extracted core |
-| settle_lowv, the project's own row, fast at 1.62 V | at most 0.7 mV | 0.0022 mV | fast, 1.62 V | CI, extracted core |
-| core_settle, sh_core alone with the bias and clock generator schematics | at most 0.7 mV | 0.0011 mV | tt | CI, extracted core |
-| model_thd, model THD against the transistors at the same corner, on a 68-sample record | at most 3 dB | 0.36 dB (-89.52 against -89.88 dBc) | fast | T2, model and extracted core with merged fingers |
-| model_thd_limit, the project's own row, the model's THD | at most -62 dBc | -69.31 dBc | slow | T2, model |
-| model_thd_typ, the project's own row, the model's THD at tt | at most -62 dBc | -86.61 dBc | tt | T2, model |
-| logic_bench, failed checks of the sequencer testbench (36 checks) | 0 | 0 | | CI, RTL and model |
-| logic_reset, sequencer outputs unknown after reset | 0 | 0 | | CI, RTL |
-| flow_setup_slow, flow_setup_fast | at least 0 ns | 156.85 ns | slow | CI, routed sequencer |
-| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.144 ns | fast | CI, routed sequencer |
-| flow_route, violations after detailed routing | 0 | 0 | | CI, routed sequencer |
+| function_typ, held output minus sampled input | at most 10 mV | 1.88 mV | tt | T3, extracted core |
+| function, the same at every corner | at most 10 mV | 2.17 mV | fast | T3, extracted core |
+| settle, hold settling error at 90 ns | at most 0.7 mV | 0.0015 mV | fast | T3, extracted core |
+| thd, 128 samples with 20 mVpp supply ripple | at most -62 dBc | -69.3 dBc | slow | T3, extracted core |
+| psrr, worst of 10 seeds | at least 46 dB | 73.2 dB | tt, seed 10 | T3, extracted core |
+| offset, worst of 20 seeds | at most 8 mV | 3.37 mV | tt, seed 17 | T3, extracted core |
+| wake, first sample 3 us after power-down release | at most 0.7 mV | 0.00056 mV | fast | T3, extracted core |
+| iactive, analyzer off | at most 1.0 mA | 0.495 mA | tt | T3, extracted core |
+| standby (stretch) | at most 1 uA | 0.026 uA | fast | T3, extracted core |
+| stability_dm, differential phase margin in hold | at least 60 deg | 86.3 deg | slow | T3, extracted core |
+| stability_cm, common-mode phase margin, sample and hold | at least 45 deg | 73.2 deg | fast | T3, extracted core |
+| bist, pass within 32 cycles | pass | pass at 26.3 cycles | every corner | T3, extracted core |
+| bist_mc, 10 seeds | pass | pass | every seed | T3, extracted core |
+| coverage (stretch), switch and capacitor faults | at least 90% | 40.35% (46 of 114) | tt | T3, faults planted in the extracted core |
+| output_cm, the project's own row | at most 20 mV from VCM | 1.41 mV | fast | T3, extracted core |
+| thd_lowv, the project's own row, fast at 1.62 V | at most -62 dBc | -77.5 dBc | fast, 1.62 V | T3, extracted core |
+| settle_lowv, the project's own row, fast at 1.62 V | at most 0.7 mV | 0.0022 mV | fast, 1.62 V | T3, extracted core |
+| core_settle, sh_core alone with the bias and clock generator schematics | at most 0.7 mV | 0.0011 mV | tt | T3, extracted core |
+| model_thd, model THD against the transistors at the same corner, on a 48-sample record | at most 3 dB | 0.40 dB (-89.61 against -90.02 dBc) | fast | T3, model and extracted core with merged fingers |
+| model_thd_limit, the project's own row, the model's THD | at most -62 dBc | -69.31 dBc | slow | T3, model |
+| model_thd_typ, the project's own row, the model's THD at tt | at most -62 dBc | -86.61 dBc | tt | T3, model |
+| logic_bench, failed checks of the sequencer testbench (36 checks) | 0 | 0 | | T3, RTL and model |
+| logic_reset, sequencer outputs unknown after reset | 0 | 0 | | T3, RTL |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 156.85 ns | slow | T3, routed sequencer |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.144 ns | fast | T3, routed sequencer |
+| flow_route, violations after detailed routing | 0 | 0 | | T3, routed sequencer |
 
-The bist bench also prints the stimulus levels, the least margin of each pair of window comparators measured at the comparator inputs, the peak excursions of the outputs and the current into the VCM pin in test mode (run CI, extracted core).
+The bist bench also prints the stimulus levels, the least margin of each pair of window comparators measured at the comparator inputs, the peak excursions of the outputs and the current into the VCM pin in test mode (run T3, extracted core).
 
 | Corner | VTCM low / VDD | VTCM high / VDD | Difference margin | Common-mode margin | Peak common-mode excursion from VCM | VCM pin current |
 |---|---|---|---|---|---|---|
@@ -60,11 +60,11 @@ The bist bench also prints the stimulus levels, the least margin of each pair of
 | slow | 0.3548 | 0.5461 | 94 mV | 282 mV | 27.3 mV | 1.76 uA |
 | fast | 0.3505 | 0.5492 | 75 mV | 299 mV | 31.6 mV | 3.07 uA |
 
-The VCM pin carries 0.98 uA in normal operation at tt (power bench, run CI) and 1.26 uA at fast (power bench, run C3 of doc/corners.rst), and 0.0098 nA in power-down at fast (standby bench, run CI).
+The VCM pin carries 0.98 uA in normal operation at tt (power bench, run T3) and 1.26 uA at fast (power bench, run C3 of doc/corners.rst), and 0.0098 nA in power-down at fast (standby bench, run T3).
 
 The self-test detects 46 of the 114 faults of the list, planted in the extracted core, the same count as on the schematic. Of the 68 misses, 46 are opens in one device of a transmission gate, whose partner still conducts. Four are a hold capacitor 30% high or low, which changes nothing that a flip-around hold produces, since the held voltage is the sampled charge over the same capacitor. The other 18 are shorts, among them S4 shorted, which leaves the outputs equal as they are anyway in test mode. S1n is outside the test path, as planned, and accounts for 14 of the misses. The coverage command prints every miss by name.
 
-Four faults are planted, each a patch applied to a copy of the project, and run CI caught all four. crossed_output_ties, a patch that swaps the output ties at the top level, moved function_typ to 2313.83 mV. single_stage_start, which reads start from one synchroniser stage so that a short pulse starts a run, made the sequencer testbench report 3 failures. quad_gate_landing, a patch that lands one gate of the input quad on the wrong input in the layout script, failed LVS of sh_core. starved_reference_diode draws the unit diode of the reference current four times too wide, which starves every bias line. It is judged by the project's row model_thd_typ, the model's THD at tt, since a planted fault reruns its row at each corner that the row names. In run T2 the model bench with the patch read -50.21 dBc (-51.64 dBc on the transistors), so model_thd_typ failed. Before that change it failed model_thd_limit at every corner in run CI, at -50.39, -32.97 and -57.62 dBc.
+Four faults are planted, each a patch applied to a copy of the project, and run T3 caught all four. crossed_output_ties, a patch that swaps the output ties at the top level, moved function_typ to 2313.83 mV. single_stage_start, which reads start from one synchroniser stage so that a short pulse starts a run, made the sequencer testbench report 3 failures. quad_gate_landing, a patch that lands one gate of the input quad on the wrong input in the layout script, failed LVS of sh_core. starved_reference_diode draws the unit diode of the reference current four times too wide, which starves every bias line. It is judged by the project's row model_thd_typ, the model's THD at tt, since a planted fault reruns its row at each corner that the row names. In run T3 the model bench with the patch read -50.21 dBc (-51.65 dBc on the transistors), so model_thd_typ failed.
 
 ### Runs outside CI
 
@@ -80,9 +80,9 @@ These runs were made on the same circuits and the extracted core, and are record
 
 ### CI time
 
-CI gets 120 minutes, and a later machine may have 2 cores, so `make test` is budgeted in CPU time, with an aim of at most 200 CPU-minutes. It is not yet met. On commit 2d5b69e, `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME (run T2) used 256.0 CPU-minutes and took 128.8 minutes, 8.8 minutes over the limit, and both configurations ended SIGNOFF PASS. `make test` on another clean clone of the same commit on the other 6 cores at the same time (run T6) used 329.1 CPU-minutes in 58.6 minutes. The CPU time of a run grows with the load on the machine: the thd deck took 804 CPU-seconds a run in T2 and 864 in T6, and about 500 to 650 on a machine with few other runs. The wall time on 8 cores of this commit was not measured alone. Before the cuts, `make test` on commit 7ede436 (run B0) used 486 CPU-minutes in 89 minutes on 8 cores shared with other runs.
+CI gets 120 minutes, and a later machine may have 2 cores, so `make test` is budgeted in CPU time, with an aim of at most 200 CPU-minutes. It is not yet met. On commit 4d10fed, `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, on an otherwise idle machine (run T3), used 207.7 CPU-minutes and took 104.7 minutes, and both configurations ended SIGNOFF PASS. A 2-core machine should therefore take about 105 minutes. The wall time of this commit on 8 cores was not measured. Before the cuts of that commit, run T2 of commit 2d5b69e used 256.0 CPU-minutes and took 128.8 minutes on 2 cores.
 
-doc/ci_time.rst, written by `tools/ci_time.py` from run T2 (`make ci-time` runs and writes it), gives the CPU time of each bench and each check and every touched figure before and after the cuts, all within their resolution. In T2 the coverage campaign took 75.2 CPU-minutes, the thd bench 53.6, psrr 31.6, the model bench 28.1, bist 16.9, offset 10.5, wake 9.6 and the planted faults 10.2. The section CI on two cores of the Design notes gives each cut, its check, and the cuts that were tried and not taken.
+doc/ci_time.rst, written by `tools/ci_time.py` from run T3 (`make ci-time` runs and writes it), gives the CPU time of each bench and each check and every touched figure before and after the cuts, all within their resolution. In T3 the coverage campaign took 78.6 CPU-minutes, the thd bench 30.1, the model bench 28.6, bist 16.9, psrr 10.2, offset 9.8, wake 8.8 and the planted faults 9.1. The section CI on two cores of the Design notes gives each cut, its check, and the cuts that were tried and not taken.
 
 ## Set-up
 
@@ -160,7 +160,7 @@ The sequencer (rtl/bist_seq.sv) runs on CLK and drives TM, TMC and CLR. A reques
 
 ## Layout
 
-layout/sh_core.py draws sh_core with gdstk into build/gds/sh_core.gds, 67.2 um by 236.8 um (15,900 um2). The input pair is a common-centroid quad with dummies. The eight MIM units of the two hold capacitors form a common-centroid array with a dummy ring. The folding sources, twelve fingers a side, and the common-mode sinks are interdigitated, and the CMFB sense and lift resistors are matched units side by side. Routing is by hand. Every port is labelled on metal in the top cell, including the loop-break ports OAP, OAN and CMO, which the top level ties to OUTP, OUTN and CMC and which the stability bench opens with its probes. In run CI, signoff's DRC found no violation, LVS matched 88 devices and 26 ports, and the C-only extraction gave 1398 fF of wiring.
+layout/sh_core.py draws sh_core with gdstk into build/gds/sh_core.gds, 67.2 um by 236.8 um (15,900 um2). The input pair is a common-centroid quad with dummies. The eight MIM units of the two hold capacitors form a common-centroid array with a dummy ring. The folding sources, twelve fingers a side, and the common-mode sinks are interdigitated, and the CMFB sense and lift resistors are matched units side by side. Routing is by hand. Every port is labelled on metal in the top cell, including the loop-break ports OAP, OAN and CMO, which the top level ties to OUTP, OUTN and CMC and which the stability bench opens with its probes. In run T3, signoff's DRC found no violation, LVS matched 88 devices and 26 ports, and the C-only extraction gave 1398 fF of wiring.
 
 ![sh_core layout](doc/sh_core_layout.png)
 
