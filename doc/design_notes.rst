@@ -181,4 +181,4 @@ The psrr bench reads 10 held samples after 3 skipped, two periods of the 1 MHz r
 
 The model bench compares the model with the transistors on 48 samples holding 5 cycles, 10.65 us, where the ripple again lies 0.4 bins below the second harmonic. The thd deck on that record read -86.18, -69.09 and -90.17 dBc at tt, slow and fast, within 0.42 dB of the 128-sample record in run B1. In the model bench of run A1 the transistors read -86.22, -69.07 and -90.02 dBc against -86.30, -69.18 and -89.88 dBc on the 68-sample record, and thd_error_db moved by at most 0.05 dB.
 
-With these cuts, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 4d10fed, on an otherwise idle machine (run T3), used 207.7 CPU-minutes and took 104.7 minutes, within the 120 minutes of CI but still over the 200 CPU-minutes aimed at. The thd bench fell from 804 to 451 CPU-seconds a run against run T2 and psrr from 190 to 61, but the coverage campaign took 46 CPU-seconds a run against 44 in T2, and the model bench 81 against 79, although bypass and the shorter record had cut them on 8 cores. Two runs of the 4 us thd cut on cores 0 and 1 at once took 47 and 49 CPU-seconds, no more than one alone, so two busy cores do not by themselves cost CPU time. In run T3 the coverage campaign, with two workers, and the model bench, with two, ran beside the other benches, so that four or more simulations shared the two cores. That sharing is the likely cause, and the next cut to measure is a worker count for both commands that leaves room for the benches that signoff runs beside them.
+With these cuts, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 4d10fed, on an otherwise idle machine (run T3), used 207.7 CPU-minutes and took 104.7 minutes, within the 120 minutes of CI but still over the 200 CPU-minutes aimed at. The thd bench fell from 804 to 451 CPU-seconds a run against run T2 and psrr from 190 to 61, but the coverage campaign took 46 CPU-seconds a run against 44 in T2, and the model bench 81 against 79, although bypass and the shorter record had cut them on 8 cores. Two runs of the 4 us thd cut on cores 0 and 1 at once took 47 and 49 CPU-seconds, no more than one alone, so two busy cores do not by themselves cost CPU time. In run T3 the coverage campaign, with two workers, and the model bench, with two, ran beside the other benches, so that at times four simulations shared the two cores. That sharing is the likely cause, and the next cut to measure is a worker count for both commands that leaves room for the benches that signoff runs beside them.
