@@ -352,8 +352,9 @@ def bist_deck(header, netlist_path, vdd):
     The bench itself stops once DONE is high. The sequencer counts FAIL only
     while CLR is low, so a latch left set from before the run (its state at
     the operating point is not defined) is no detection. Device bypass skips
-    the devices whose terminals have not moved, which takes a fifth off each
-    run; the campaign judged every fault the same with and without it.
+    the devices whose terminals have not moved. It took a fifth off the
+    fault-free run, and the campaign judged every fault the same with and
+    without it.
     """
     text = (ROOT / "benches/bist.sp").read_text()
     if START_REQUEST not in text:
