@@ -177,7 +177,7 @@ The benches function, thd and power, which run without mismatch, are now command
 
 The coverage campaign runs each fault with device bypass, which skips the evaluation of a device whose terminal voltages have not moved beyond the tolerance. The campaign at tt on commit 46a4c2a and again with bypass missed the same 68 of its 114 faults, and took 3,757 CPU-seconds with bypass against 4,767 without, under different loads. The fault-free deck alone took 43.1 CPU-seconds with bypass against 54.8 without, side by side. Bypass moved that run's common-mode margin by 1.3 mV and its peak difference from 0.17 to 0.69 mV, so the bist bench itself runs without it, and so does the thd deck, whose held values it moved by up to 34 uV in the first 4 us.
 
-The psrr bench reads 10 held samples after 3 skipped, two periods of the 1 MHz ripple, and ends at 2.7 us in place of 6.1 us. Read from the records of run B1, that moves the rejection by at most 0.51 dB (seed 8, 83.57 against 84.07 dB) and that of seed 10, the worst, by 0.04 dB. Run H1 moved the rejection by up to 0.63 dB (seed 5), which is the resolution that doc/ci_time.rst uses for it. The run of ten seeds took 596 CPU-seconds against 1,330 in run B1, both three at a time.
+The psrr bench reads 10 held samples after 3 skipped, two periods of the 1 MHz ripple, and ends at 2.7 us in place of 6.1 us. Read from the records of run B1, that moves the rejection by at most 0.51 dB (seed 8, 83.57 against 84.07 dB) and that of seed 10, the worst, by 0.04 dB. Run H1 moved the rejection by up to 0.63 dB (seed 5), which is the resolution that the document CI time uses for it. The run of ten seeds took 596 CPU-seconds against 1,330 in run B1, both three at a time.
 
 The model bench compares the model with the transistors on 48 samples holding 5 cycles, 10.65 us, where the ripple again lies 0.4 bins below the second harmonic. The thd deck on that record read -86.18, -69.09 and -90.17 dBc at tt, slow and fast, within 0.42 dB of the 128-sample record in run B1. In the model bench of run A1 the transistors read -86.22, -69.07 and -90.02 dBc against -86.30, -69.18 and -89.88 dBc on the 68-sample record, and thd_error_db moved by at most 0.05 dB.
 

@@ -57,10 +57,10 @@ The bist bench also prints the stimulus levels, the least margin of each pair of
 | Corner | VTCM low / VDD | VTCM high / VDD | Difference margin | Common-mode margin | Peak common-mode excursion from VCM | VCM pin current |
 |---|---|---|---|---|---|---|
 | tt | 0.3520 | 0.5483 | 88 mV | 308 mV | 25.4 mV | 2.36 uA |
-| slow | 0.3548 | 0.5461 | 94 mV | 282 mV | 27.3 mV | 1.76 uA |
-| fast | 0.3505 | 0.5492 | 75 mV | 299 mV | 31.6 mV | 3.07 uA |
+| slow | 0.3548 | 0.5461 | 94 mV | 282 mV | 27.2 mV | 1.76 uA |
+| fast | 0.3505 | 0.5492 | 75 mV | 299 mV | 31.7 mV | 3.07 uA |
 
-The VCM pin carries 0.98 uA in normal operation at tt (power bench, run T3) and 1.26 uA at fast (power bench, run C3 of doc/corners.rst), and 0.0098 nA in power-down at fast (standby bench, run T3).
+The VCM pin carries 0.98 uA in normal operation at tt (power bench, run T3) and 1.26 uA at fast (power bench, run C3 of the document Corner runs), and 0.0098 nA in power-down at fast (standby bench, run T3).
 
 The self-test detects 46 of the 114 faults of the list, planted in the extracted core, the same count as on the schematic. Of the 68 misses, 46 are opens in one device of a transmission gate, whose partner still conducts. Four are a hold capacitor 30% high or low, which changes nothing that a flip-around hold produces, since the held voltage is the sampled charge over the same capacitor. The other 18 are shorts, among them S4 shorted, which leaves the outputs equal as they are anyway in test mode. S1n is outside the test path, as planned, and accounts for 14 of the misses. The coverage command prints every miss by name.
 
@@ -82,7 +82,7 @@ These runs were made on the same circuits and the extracted core, and are record
 
 CI gets 120 minutes, and a later machine may have 2 cores, so `make test` is budgeted in CPU time, with an aim of at most 200 CPU-minutes. It is not yet met. On commit 4d10fed, `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, on an otherwise idle machine (run T3), used 207.7 CPU-minutes and took 104.7 minutes, and both configurations ended SIGNOFF PASS. A 2-core machine should therefore take about 105 minutes. The wall time of this commit on 8 cores was not measured. Before the cuts of that commit, run T2 of commit 2d5b69e used 256.0 CPU-minutes and took 128.8 minutes on 2 cores.
 
-doc/ci_time.rst, written by `tools/ci_time.py` from run T3 (`make ci-time` runs and writes it), gives the CPU time of each bench and each check and every touched figure before and after the cuts, all within their resolution. In T3 the coverage campaign took 78.6 CPU-minutes, the thd bench 30.1, the model bench 28.6, bist 16.9, psrr 10.2, offset 9.8, wake 8.8 and the planted faults 9.1. The section CI on two cores of the Design notes gives each cut, its check, and the cuts that were tried and not taken.
+The document CI time, written by `tools/ci_time.py` from run T3 (`make ci-time` runs and writes it), gives the CPU time of each bench and each check and every touched figure before and after the cuts, all within their resolution. In T3 the coverage campaign took 78.6 CPU-minutes, the thd bench 30.1, the model bench 28.6, bist 16.9, psrr 10.2, offset 9.8, wake 8.8 and the planted faults 9.1. The section CI on two cores of the Design notes gives each cut, its check, and the cuts that were tried and not taken.
 
 ## Set-up
 
@@ -169,5 +169,3 @@ layout/sh_core.py draws sh_core with gdstk into build/gds/sh_core.gds, 67.2 um b
 signoff/pending lists every row, cell and fault of the specification that is not built or not met yet, and `.ci/run` prints it. The one item left is the stretch goal of the self-test's fault coverage.
 
 The sequencer's self-checking testbench does not detect a slip that changes only when FAIL is sampled, such as a watch window opened one cycle late or PASS registered from the unsynchronised FAIL. The analyzer latch holds FAIL until CLR rises, so such a sequencer reports the same result as a correct one on every run of the testbench. The reset test counts an unknown output only where Icarus shows one, and Icarus takes a condition that is unknown as false, so an unreset register behind such a condition would not show.
-
-In doc/corners.rst the tables of figures printed by thd and settle show, at tt and fast, the runs at 1.62 V rather than the corner's own. Its Rows table is right. tools/record.py now keeps those runs apart, and the next `make corners` writes the file afresh. The sample-phase margins that doc/corners.rst prints for the stability bench were measured with every switch open. The bench has since been mended (doc/design_notes.rst), and the datasheet gives the new margins.
