@@ -96,7 +96,7 @@ Electrical characteristics
 
 Each row below is a row of the sign-off configuration. Unless a row says otherwise, it is held at three corners, tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low). Minimum and maximum are taken over those corners, and typical is the tt figure. For the mismatch rows, minimum and maximum are taken over the fixed seeds at tt and typical is their mean. Where the tt figure is itself the extreme, the cell names the corner. Figures are differential (OUTP - OUTN) unless the row says otherwise.
 
-"Extracted core" means that the core was simulated from the netlist that Magic extracts from its layout, with the bias block, clock generator, stimulus and analyzer as schematics. The runs are listed at the end of this manual. Runs CI and C1 to C3 simulate the same netlists at the same corners and agree to the digits printed here, and the table cites the corner runs because they record every corner. The model rows compare the model with the extracted core, and the flow rows come from the sequencer's routed layout.
+"Extracted core" means that the core was simulated from the netlist that Magic extracts from its layout, with the bias block, clock generator, stimulus and analyzer as schematics. The runs are listed at the end of this manual. Runs T3 and C1 to C3 simulate the same benches and netlists at the same corners and agree to the digits printed here, and the table cites the corner runs because they record every corner. The model rows compare the model with the extracted core, and the flow rows come from the sequencer's routed layout.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +129,7 @@ Each row below is a row of the sign-off configuration. Unless a row says otherwi
    * - Hold settling error 90 ns after the hold begins, full-scale step
      - settle
      - at most 0.7 mV
-     - 0.00065 mV
+     - 0.00078 mV
      - 0.0011 mV
      - 0.0015 mV
      - extracted core
@@ -141,12 +141,12 @@ Each row below is a row of the sign-off configuration. Unless a row says otherwi
      -
      - 0.0022 mV
      - extracted core
-     - CI
+     - T3
    * - THD of 128 coherent samples, 1.4 Vpp at 507.8125 kHz, 20 mVpp 1 MHz VDD ripple
      - thd
      - at most -62 dBc
      - -89.8 dBc
-     - -86.3 dBc
+     - -86.2 dBc
      - -69.3 dBc
      - extracted core
      - C1 to C3
@@ -157,7 +157,7 @@ Each row below is a row of the sign-off configuration. Unless a row says otherwi
      -
      - -77.5 dBc
      - extracted core
-     - CI
+     - T3
    * - Differential rejection of a 20 mVpp 1 MHz VDD ripple, 30 seeds at tt
      - psrr
      - at least 46 dB
@@ -237,7 +237,7 @@ Each row below is a row of the sign-off configuration. Unless a row says otherwi
      - 40.35% (46 of 114)
      -
      - faults planted in the extracted core
-     - CI
+     - T3
    * - The core alone with the bias block and clock generator, hold settling error at 90 ns into 1 pF
      - core_settle
      - at most 0.7 mV
@@ -245,7 +245,7 @@ Each row below is a row of the sign-off configuration. Unless a row says otherwi
      - 0.0011 mV
      - tt
      - extracted core
-     - CI
+     - T3
    * - THD of the real-number model against the transistors at the same corner, on a 48-sample record
      - model_thd
      - at most 3 dB
@@ -391,7 +391,7 @@ In test mode, S1t replaces S1n on both sides, so the pins may stay driven. The s
      - 0.5492
      - 75 mV
      - 299 mV
-     - 31.6 mV
+     - 31.7 mV
 
 The margins are the least distance of each comparator pair's inputs from their thresholds while the analyzer watches (runs C1 to C3, extracted core).
 
