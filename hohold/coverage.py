@@ -20,6 +20,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -371,6 +373,44 @@ def bist_deck(header, netlist_path, vdd):
     return "\n".join(lines) + "\n"
 
 
+class Cores:
+    """Starts a fault run only on a free core, as make -l starts a job only below a load.
+
+    signoff runs other benches beside the campaign, and a simulation that
+    shares a core with another costs about a quarter more CPU time (run K1).
+    A run starts when fewer tasks are ready to run on the machine than the
+    campaign may use cores, or when none of its own is running.
+    """
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.cores = len(os.sched_getaffinity(0))
+        self.active = 0
+
+    @staticmethod
+    def ready():
+        """Tasks ready to run on the machine, the one that reads included."""
+        try:
+            return int(Path("/proc/loadavg").read_text().split()[3].split("/")[0])
+        except (OSError, IndexError, ValueError) as error:
+            raise CoverageError(f"cannot read the tasks ready to run: {error}") from error
+
+    def run(self, command, folder, log):
+        with self.lock:
+            while self.active and self.ready() - 1 >= self.cores:
+                time.sleep(0.5)
+            process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            self.active += 1
+        try:
+            return process.wait()
+        finally:
+            with self.lock:
+                self.active -= 1
+
+
+CORES = Cores()
+
+
 def run(folder, header, netlist, vdd):
     """Run the bist deck on netlist in folder and say whether FAIL was latched.
 
@@ -382,9 +422,9 @@ def run(folder, header, netlist, vdd):
     (folder / "cell.spice").write_text(standard_cell())
     deck = folder / "bist.sp"
     deck.write_text(bist_deck(header, folder / "cells.spice", vdd))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not (folder / "bist.txt").exists():
+    with (folder / "run.log").open("w") as log:
+        returncode = CORES.run(["ngspice", "-b", str(deck)], folder, log)
+    if returncode != 0 or not (folder / "bist.txt").exists():
         raise CoverageError(f"ngspice failed in {folder}")
     return verdict(measure.read_table(folder / "bist.txt", ["time", "fail", "clr", "start", "done", "pass"]), vdd)
 

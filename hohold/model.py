@@ -200,8 +200,8 @@ def model_thd(parameters, folder, supply_v, frequency_hz=THD_FREQUENCY, samples=
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="fit the hohold model at one corner and compare its THD")
-    parser.add_argument("--jobs", type=int, default=min(4, len(os.sched_getaffinity(0))),
-                        help="ngspice runs at once, at most 4")
+    # signoff already runs the three corners side by side
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, at most 4")
     args = parser.parse_args(argv)
     jobs = min(max(args.jobs, 1), 4)
 

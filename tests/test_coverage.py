@@ -197,3 +197,20 @@ def test_faults_that_plant_the_same_circuit_share_one_run():
     assert same[by_name["xs4.xp.short_gd"]] is by_name["xs4.xp.short_gd"]
     assert all(coverage.circuit(planted[fault]) == coverage.circuit(planted[same[fault]]) for fault in faults)
     assert len({same[fault] for fault in faults}) < len(faults)
+
+
+def test_a_run_waits_for_a_free_core(monkeypatch, tmp_path):
+    cores = coverage.Cores()
+    cores.cores = 2
+    readings = iter([3, 3, 2])
+    monkeypatch.setattr(coverage.Cores, "ready", staticmethod(lambda: next(readings)))
+    waits = []
+    monkeypatch.setattr(coverage.time, "sleep", waits.append)
+    with (tmp_path / "log").open("w") as log:
+        # none of its own running, so the first run starts however busy the machine is
+        assert cores.run(["true"], tmp_path, log) == 0
+        assert waits == []
+        cores.active = 1
+        assert cores.run(["true"], tmp_path, log) == 0
+    assert len(waits) == 2
+    assert cores.active == 1
