@@ -3,9 +3,9 @@ CI time
 
 This file is written by tools/ci_time.py from one measured run. Do not edit it by hand.
 
-The run was ``taskset -c 0,1 bash .ci/run`` on commit 4d10fed, with 2 cores allowed, from 2026-12-24T21:08:59Z to 2026-12-24T22:53:41Z, and it ended with status 0. /usr/bin/time counted 207.7 CPU-minutes (12336 s user and 128 s system) in 104.7 minutes of wall time.
+The run was ``taskset -c 0,1 bash .ci/run`` on commit 5839f41, with 2 cores allowed, from 2026-12-24T23:43:12Z to 2026-12-25T01:23:45Z, and it ended with status 0. /usr/bin/time counted 193.3 CPU-minutes (11481 s user and 118 s system) in 100.5 minutes of wall time.
 
-Every quarter second the script read the CPU time of each process below the command and its working folder. Those readings add up to 206.7 CPU-minutes, 99.5% of the total. The rest is CPU time of processes that ended between two readings, and of processes whose parent had ended, which the readings cannot place.
+Every quarter second the script read the CPU time of each process below the command and its working folder. Those readings add up to 192.2 CPU-minutes, 99.4% of the total. The rest is CPU time of processes that ended between two readings, and of processes whose parent had ended, which the readings cannot place.
 
 Checks
 ------
@@ -14,13 +14,13 @@ Checks
 Check           CPU-minutes
 ==============  ===========
 hohold cells    0.0
-hohold faults   9.1
-hohold spec     193.4
+hohold faults   8.9
+hohold spec     179.7
 project root    1.3
 sh_core cells   0.0
 sh_core drc     0.1
 sh_core faults  0.0
-sh_core spec    2.7
+sh_core spec    2.1
 ==============  ===========
 
 Benches
@@ -32,38 +32,36 @@ Each row gives the ngspice runs of one bench, the simulated time of one run (whe
 Check           Bench                    Runs  Simulated us   CPU s a run  CPU-minutes
 ==============  =======================  ====  =============  ===========  ===========
 hohold cells    cells                                                      0.0
-hohold faults   starved_reference_diode  7     0.65 to 10.65  66           7.8
-hohold faults   crossed_output_ties      1     4.10           58           1.0
+hohold faults   starved_reference_diode  7     0.65 to 10.65  61           7.3
+hohold faults   crossed_output_ties      1     4.10           75           1.3
 hohold faults   single_stage_start                                         0.3
-hohold spec     coverage                 102   1.80 to 5.60   46           78.6
-hohold spec     thd                      4     26.50          451          30.1
-hohold spec     model                    21    0.65 to 10.65  81           28.6
-hohold spec     bist                     13    5.60           78           16.9
-hohold spec     psrr                     10    2.70           61           10.2
-hohold spec     offset                   20    1.25           30           9.8
-hohold spec     wake                     3     8.70           176          8.8
-hohold spec     settle                   4     1.95           62           4.2
+hohold spec     coverage                 102   1.80 to 5.60   39           66.2
+hohold spec     thd                      4     26.50          401          26.7
+hohold spec     model                    21    0.65 to 10.65  67           23.8
+hohold spec     bist                     13    5.60           98           21.3
+hohold spec     psrr                     10    2.70           65           10.9
+hohold spec     offset                   20    1.25           32           10.5
+hohold spec     wake                     3     8.70           201          10.1
+hohold spec     settle                   4     1.95           58           3.9
 hohold spec     function                 3     4.10           69           3.4
-hohold spec     flow                                                       1.4
-hohold spec     power                    1     3.05           43           0.7
-hohold spec     logic                                                      0.4
-hohold spec     standby                  1     1.05           8            0.1
+hohold spec     flow                                                       1.6
+hohold spec     power                    1     3.05           45           0.8
+hohold spec     logic                                                      0.3
+hohold spec     standby                  1     1.05           13           0.2
 hohold spec     stability                3     no transient   2            0.1
-project root    python3                                                    1.2
+project root    python3                                                    1.3
 project root    apt-get                                                    0.0
 project root    rustc                                                      0.0
-project root    sqv                                                        0.0
 project root    bash                                                       0.0
-project root    file                                                       0.0
-project root    http                                                       0.0
-project root    copy                                                       0.0
 project root    make                                                       0.0
 project root    time                                                       0.0
 project root    sh                                                         0.0
+project root    iverilog                                                   0.0
+project root    ivl                                                        0.0
 sh_core cells   cells                                                      0.0
 sh_core drc     drc                                                        0.1
 sh_core faults  quad_gate_landing                                          0.0
-sh_core spec    core_settle              3     1.95           55           2.7
+sh_core spec    core_settle              3     1.95           43           2.1
 ==============  =======================  ====  =============  ===========  ===========
 
 Figures before and after the cuts

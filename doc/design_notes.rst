@@ -182,3 +182,9 @@ The psrr bench reads 10 held samples after 3 skipped, two periods of the 1 MHz r
 The model bench compares the model with the transistors on 48 samples holding 5 cycles, 10.65 us, where the ripple again lies 0.4 bins below the second harmonic. The thd deck on that record read -86.18, -69.09 and -90.17 dBc at tt, slow and fast, within 0.42 dB of the 128-sample record in run B1. In the model bench of run A1 the transistors read -86.22, -69.07 and -90.02 dBc against -86.30, -69.18 and -89.88 dBc on the 68-sample record, and thd_error_db moved by at most 0.05 dB.
 
 With these cuts, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 4d10fed, on an otherwise idle machine (run T3), used 207.7 CPU-minutes and took 104.7 minutes, within the 120 minutes of CI but still over the 200 CPU-minutes aimed at. The thd bench fell from 804 to 451 CPU-seconds a run against run T2 and psrr from 190 to 61, but the coverage campaign took 46 CPU-seconds a run against 44 in T2, and the model bench 81 against 79, although bypass and the shorter record had cut them on 8 cores. Two runs of the 4 us thd cut on cores 0 and 1 at once took 47 and 49 CPU-seconds, no more than one alone, so two busy cores do not by themselves cost CPU time. In run T3 the coverage campaign, with two workers, and the model bench, with two, ran beside the other benches, so that at times four simulations shared the two cores. That sharing is the likely cause, and the next cut to measure is a worker count for both commands that leaves room for the benches that signoff runs beside them.
+
+Run K1 put the fault-free deck of the coverage campaign of run T3 on cores 4 and 5 of the otherwise idle machine, one, two, three and four copies at once. Alone it took 39.3 and 40.8 CPU-seconds, two at once 40.7 to 44.2, three at once 39.4 to 43.4, and four at once 53.6 to 54.2 in one trial and 42.7 to 46.2 in the next. The same deck alone took 50.9 and 55.6 CPU-seconds later in the same hour, 45.9 just before run T4 and 35.1 just after it. The speed of the machine itself therefore drifts by more than a quarter, and every CPU figure of this section carries that drift. Four simulations on two cores never cost less than two, and in run T3 the two cores held three or four simulations for 43 of its 105 minutes.
+
+The coverage command now starts a fault run only on a free core, as make -l starts a job only below a load. A run starts when fewer tasks are ready to run on the machine, as /proc/loadavg counts them, than the command may use cores, or when none of its own runs is going. The model bench runs its seven decks one after another, since signoff already runs its three corners side by side. With both changes, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 5839f41, on an otherwise idle machine (run T4), never had more than two simulations at once. It used 193.3 CPU-minutes and took 100.5 minutes, both configurations ended SIGNOFF PASS, and every figure of the results table came out as in run T3. The coverage campaign took 39 CPU-seconds a run against 46 in run T3, the model bench 67 against 81 and the thd bench 401 against 451, while the bist bench took 98 against 78, which the drift above can explain.
+
+Moving the fault runs' start request closer to reset was examined and not taken. The sequencer acts on START after three rising CLK edges, and reset ends at 150 ns, after the first edge at 0, so the earliest start brings TM from 1,001 ns to 801 ns. That is 200 ns of each 5.6 us run, about 3% of the campaign, and it would need its own campaign to show that the verdicts agree.

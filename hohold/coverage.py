@@ -376,8 +376,8 @@ def bist_deck(header, netlist_path, vdd):
 class Cores:
     """Starts a fault run only on a free core, as make -l starts a job only below a load.
 
-    signoff runs other benches beside the campaign, and a simulation that
-    shares a core with another costs about a quarter more CPU time (run K1).
+    signoff runs other benches beside the campaign, and four simulations on
+    two cores took up to a third more CPU time each than two (run K1).
     A run starts when fewer tasks are ready to run on the machine than the
     campaign may use cores, or when none of its own is running.
     """

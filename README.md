@@ -21,7 +21,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, the elect
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 4d10fed with an empty HOME, on 2 cores (`taskset -c 0,1`) on 2026-12-24 (run T3, section CI time), in which `signoff run` ended SIGNOFF PASS on both signoff/hohold.toml and signoff/sh_core.toml. In every bench of that run the core, sh_core, is the netlist extracted from its layout by Magic, and the bias block, clock generator, stimulus and analyzer are schematics. signoff words each verdict as met on the schematic, because those four cells are. Each figure is the worst over the corners that its row names: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low), or over the fixed mismatch seeds at tt. The model rows compare the real-number model, fitted at each corner, with the extracted core, and the flow rows come from the sequencer's routed layout.
+The figures below come from one `.ci/run` on a clean clone of commit 4d10fed with an empty HOME, on 2 cores (`taskset -c 0,1`) on 2026-12-24 (run T3), in which `signoff run` ended SIGNOFF PASS on both signoff/hohold.toml and signoff/sh_core.toml. In every bench of that run the core, sh_core, is the netlist extracted from its layout by Magic, and the bias block, clock generator, stimulus and analyzer are schematics. signoff words each verdict as met on the schematic, because those four cells are. Each figure is the worst over the corners that its row names: tt (1.8 V, 27 C), slow (ss, 1.62 V, -20 C, resistors and capacitors high) and fast (ff, 1.98 V, 105 C, resistors and capacitors low), or over the fixed mismatch seeds at tt. The model rows compare the real-number model, fitted at each corner, with the extracted core, and the flow rows come from the sequencer's routed layout.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
@@ -80,9 +80,9 @@ These runs were made on the same circuits and the extracted core, and are record
 
 ### CI time
 
-CI gets 120 minutes, and a later machine may have 2 cores, so `make test` is budgeted in CPU time, with an aim of at most 200 CPU-minutes. It is not yet met. On commit 4d10fed, `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, on an otherwise idle machine (run T3), used 207.7 CPU-minutes and took 104.7 minutes, and both configurations ended SIGNOFF PASS. A 2-core machine should therefore take about 105 minutes. The wall time of this commit on 8 cores was not measured. Before the cuts of that commit, run T2 of commit 2d5b69e used 256.0 CPU-minutes and took 128.8 minutes on 2 cores.
+CI gets 120 minutes, and a later machine may have 2 cores, so `make test` is budgeted in CPU time, at most 200 CPU-minutes. On commit 5839f41, `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME, on an otherwise idle machine (run T4), used 193.3 CPU-minutes and took 100.5 minutes, and both configurations ended SIGNOFF PASS. A 2-core machine should therefore take about 100 minutes. Run T4 read every figure of the results table as run T3 did. The wall time of this commit on 8 cores was not measured. The speed of the machine itself drifted by more than a quarter within the hour before run T4 (run K1 in the design notes), so a total this close to the budget may land on either side of it on another day. Before the cuts, run T2 of commit 2d5b69e used 256.0 CPU-minutes and took 128.8 minutes on 2 cores, and run T3 of commit 4d10fed used 207.7 CPU-minutes and took 104.7 minutes.
 
-The document CI time, written by `tools/ci_time.py` from run T3 (`make ci-time` runs and writes it), gives the CPU time of each bench and each check and every touched figure before and after the cuts, all within their resolution. In T3 the coverage campaign took 78.6 CPU-minutes, the thd bench 30.1, the model bench 28.6, bist 16.9, psrr 10.2, offset 9.8, wake 8.8 and the planted faults 9.1. The section CI on two cores of the Design notes gives each cut, its check, and the cuts that were tried and not taken.
+The document CI time, written by `tools/ci_time.py` from run T4 (`make ci-time` runs and writes it), gives the CPU time of each bench and each check and every touched figure before and after the cuts, all within their resolution. In T4 the coverage campaign took 66.2 CPU-minutes, the thd bench 26.7, the model bench 23.8, bist 21.3, psrr 10.9, offset 10.5, wake 10.1 and the planted faults 8.9. The section CI on two cores of the Design notes gives each cut, its check, and the cuts that were tried and not taken.
 
 ## Set-up
 
