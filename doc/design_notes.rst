@@ -185,6 +185,6 @@ With these cuts, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 4d10
 
 Run K1 put the fault-free deck of the coverage campaign of run T3 on cores 4 and 5 of the otherwise idle machine, one, two, three and four copies at once. Alone it took 39.3 and 40.8 CPU-seconds, two at once 40.7 to 44.2, three at once 39.4 to 43.4, and four at once 53.6 to 54.2 in one trial and 42.7 to 46.2 in the next. The same deck alone took 50.9 and 55.6 CPU-seconds later in the same hour, 45.9 just before run T4 and 35.1 just after it. The speed of the machine itself therefore drifts by more than a quarter, and every CPU figure of this section carries that drift. Four simulations on two cores never cost less than two, and in run T3 the two cores held three or four simulations for 43 of its 105 minutes.
 
-The coverage command now starts a fault run only on a free core, as make -l starts a job only below a load. A run starts when fewer tasks are ready to run on the machine, as /proc/loadavg counts them, than the command may use cores, or when none of its own runs is going. The model bench runs its seven decks one after another, since signoff already runs its three corners side by side. With both changes, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 5839f41, on an otherwise idle machine (run T4), never had more than two simulations at once. It used 193.3 CPU-minutes and took 100.5 minutes, both configurations ended SIGNOFF PASS, and every figure of the results table came out as in run T3. The coverage campaign took 39 CPU-seconds a run against 46 in run T3, the model bench 67 against 81 and the thd bench 401 against 451, while the bist bench took 98 against 78, which the drift above can explain.
+The coverage command now starts a fault run only on a free core, as make -l starts a job only below a load. A run starts when fewer tasks are ready to run on the machine, as /proc/loadavg counts them, than the command may use cores, or when none of its own runs is going. The model bench runs its seven decks one after another, since signoff runs each corner as a job of its own, as many at once as there are cores. With both changes, ``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 5839f41, on an otherwise idle machine (run T4), never had more than two simulations at once. It used 193.3 CPU-minutes and took 100.5 minutes, both configurations ended SIGNOFF PASS, and every figure of the results table came out as in run T3. The coverage campaign took 39 CPU-seconds a run against 46 in run T3, the model bench 67 against 81 and the thd bench 401 against 451, while the bist bench took 98 against 78, which the drift above can explain.
 
 Moving the fault runs' start request closer to reset was examined and not taken. The sequencer acts on START after three rising CLK edges, and reset ends at 150 ns, after the first edge at 0, so the earliest start brings TM from 1,001 ns to 801 ns. That is 200 ns of each 5.6 us run, about 3% of the campaign, and it would need its own campaign to show that the verdicts agree.

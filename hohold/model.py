@@ -200,7 +200,7 @@ def model_thd(parameters, folder, supply_v, frequency_hz=THD_FREQUENCY, samples=
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="fit the hohold model at one corner and compare its THD")
-    # signoff already runs the three corners side by side
+    # signoff runs each corner as a job of its own, as many at once as there are cores
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, at most 4")
     args = parser.parse_args(argv)
     jobs = min(max(args.jobs, 1), 4)
