@@ -47,7 +47,7 @@ Pins
      - 0.8 V output common-mode reference from the ADC's reference. Its load steps only when PD or TM changes.
    * - IREF
      - input
-     - 10 uA reference current sunk by the macro
+     - 10 uA reference current sunk by the macro. While PD is high the macro holds IREF at VSS, so a reference left on keeps driving its 10 uA through the macro.
    * - CLK
      - input
      - 5 MHz clock, high is sample and low is hold
@@ -307,7 +307,7 @@ CI runs the first 10 seeds of psrr and the first 20 of offset, as the rows ask, 
 
 The model's parameters are fitted at each corner from short runs of the whole macro with the extracted core, placed as in every bench (held transfer over the swing, held values on ramps of both slopes at two supplies, a full-scale hold step, the clock generator's edges), and from a run of the analyzer with the bias block for its trip points. The model then runs the test of the row thd, where its THD is -86.6 dBc at tt, -69.3 dBc at slow and -89.4 dBc at fast (run T3). For the row model_thd the model and the transistors both run a shorter coherent record of 48 samples holding 5 cycles at 520.8 kHz with the same ripple, on which the transistors read within 0.42 dB of the 128-sample test (Design notes, section CI on two cores). On that record the model reads -86.45 dBc against -86.22 dBc at tt, -69.06 dBc against -69.07 dBc at slow, and -89.61 dBc against -90.02 dBc at fast (run T3). In these runs the core's parallel fingers are merged into one device each, which is the same circuit without mismatch. The sequencer's flow uses the kit's ss_n40C_1v60 and ff_100C_1v95 Liberty, the nearest to the slow and fast corners, with a 200 ns clock and 0.5 ns of uncertainty.
 
-The VCM pin sinks 0.98 uA in normal operation at tt and 1.26 uA at fast (runs C1 and C3), 2.36 uA in test mode at tt (run D3), and 0.0098 nA in power-down at fast (run C3).
+The macro drives current out of the VCM pin into the ADC's reference, which must sink it. This current is 0.98 uA in normal operation at tt and 1.26 uA at fast (runs C1 and C3), 2.36 uA in test mode at tt (run D3), and 0.0098 nA in power-down at fast (run C3).
 
 Typical performance
 -------------------
@@ -357,7 +357,7 @@ A res_high_po unit of the sense string (w = 0.35 um, l = 50 um, 50.7 kohm) gives
 Power-down and wake-up
 ----------------------
 
-While PD is high, the bias block and every ladder are off, the clock generator stops with every switch open, and the outputs are pulled to VSS. The supply current is given by the row standby and the VCM pin current under Electrical characteristics. When PD falls, a fast-start pulse from an RC delay in the bias block bypasses the filter resistors of the bias lines for about 1 us, so that every tap is settled before the first hold that the row wake judges. The CMFB loop starts from outputs at VSS.
+While PD is high, the bias block and every ladder are off, the clock generator stops with every switch open, and the outputs are pulled to VSS. The row standby counts the current of the VDD pin alone. The VCM pin current is given under Electrical characteristics, and IREF still takes the reference's current, as the section Pins says. When PD falls, a fast-start pulse from an RC delay in the bias block bypasses the filter resistors of the bias lines for about 1 us, so that every tap is settled before the first hold that the row wake judges. The CMFB loop starts from outputs at VSS.
 
 Self-test
 ---------

@@ -52,7 +52,7 @@ The figures below come from one `.ci/run` on a clean clone of commit 4d10fed wit
 | flow_hold_slow, flow_hold_fast | at least 0 ns | 0.144 ns | fast | T3, routed sequencer |
 | flow_route, violations after detailed routing | 0 | 0 | | T3, routed sequencer |
 
-The bist bench also prints the stimulus levels, the least margin of each pair of window comparators measured at the comparator inputs, the peak excursions of the outputs and the current into the VCM pin in test mode (run T3, extracted core).
+The bist bench also prints the stimulus levels, the least margin of each pair of window comparators measured at the comparator inputs, the peak excursions of the outputs and the current out of the VCM pin in test mode (run T3, extracted core).
 
 | Corner | VTCM low / VDD | VTCM high / VDD | Difference margin | Common-mode margin | Peak common-mode excursion from VCM | VCM pin current |
 |---|---|---|---|---|---|---|
@@ -147,8 +147,8 @@ The sign-off benches are in benches/ with the harness benches/harness.spice, and
 | VDD, VSS | supply | 1.62 to 1.98 V, shared with the digital cores |
 | INP, INN | input | Differential input, 0.9 V common mode, 1.4 Vpp differential, driven through at most 200 ohm |
 | OUTP, OUTN | output | Held output, common mode at VCM, 1 pF load each |
-| VCM | input | 0.8 V output common mode from the ADC's reference. It sinks at most 5 uA at 1.98 V with the resistors low and at most 10 nA in power-down, and its load steps only when PD or TM changes |
-| IREF | input | 10 uA reference current sunk by the macro |
+| VCM | input | 0.8 V output common mode from the ADC's reference. The macro drives current out of this pin into the reference, which must sink it, at most 5 uA at 1.98 V with the resistors low and at most 10 nA in power-down. Its load steps only when PD or TM changes |
+| IREF | input | 10 uA reference current sunk by the macro. While PD is high the macro holds IREF at VSS, so a reference left on keeps driving its 10 uA through the macro. The row standby counts the VDD pin alone |
 | CLK | input | 5 MHz clock, high is sample, low is hold |
 | PD | input | High powers the macro down with every switch open and the outputs at VSS |
 | TM | input | Test mode: S1t replaces S1n, and the analyzer and stimulus are powered |
